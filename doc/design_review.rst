@@ -1,0 +1,167 @@
+=============================
+Design Review of the Encoder
+=============================
+
+1 Findings
+==========
+
+The plan of the log encoder was reviewed before design work, once by three
+reviewers and once more after the circuit changed to a comparison across
+matched resistors. A second review of the plan added three cases. Every
+finding is listed below with its failing case, its severity, the fix and the
+test or run that covers it. Where that test does not exist yet, the row names
+the pending row of signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1, L1, B2
+     - A 30 fF comparison node with 0.3 V swing gives 1.88 us latency at
+       10 nA, and linearity of 4.9 % at tt and 5.8 % at ff.
+     - high
+     - Comparator of low-capacitance stages, latency budget 0.3 us at 10 nA
+       (0.4 us at ss), latency printed at 10 nA and 1 uA.
+     - pending encoder:spec:* (transfer latency and linearity rows)
+   * - O2, L2, B1
+     - The 10 nA delay reaches 10.4 to 10.75 us at ss, past the 10 us period,
+       so OUT never rises.
+     - high
+     - Typical R_T C_T of 1.2 us with I0 of 1.8 uA and a corner table of the
+       delay window.
+     - pending encoder:spec:* (transfer at ss) and todas:crossings:log_encoder
+   * - O3, L3
+     - A virtual-ground amplifier cannot restore I0 during a 200 ns reset, so
+       the 1 uA point lands 14 to 16 % of span off the line.
+     - high
+     - No regulated virtual ground. C_T discharges through R_T to VSS and Iin
+       is compared on a matched replica resistor.
+     - pending encoder:spec:* (transfer at ff, 1 uA point)
+   * - L5
+     - The virtual-ground loop cannot be compensated over three decades.
+     - medium
+     - Removed with the virtual ground.
+     - needed only if that circuit returns (loop-gain bench)
+   * - O4, L4
+     - Measured against the array's common centroid, ABAB rows and top and
+       bottom splits pass; a single ABBA row had no dummy ring.
+     - high
+     - Any two group centroids of one array within half a pitch on each axis,
+       measured with that axis's pitch, and only dummies on the outer ring.
+     - tests/test_centroid.py (ABAB 2+2, AB 1+1, top and bottom split, 0.583
+       pitch fail; ringed ABBA and 0.5 pitch pass; ABBA without ring fails)
+       and the fault one_sided_mirror in `signoff run`
+   * - O5
+     - A flattened block has several rings, so a relaxed rule passes a block
+       ring with a lost segment.
+     - medium
+     - Each cell's ring judged from its own shapes, enclosing its devices and
+       subcell boxes, p-taps over dnwell left out.
+     - tests/test_rings.py (gap, bare side, device and subcell outside, wrong
+       net, contact gap of 1.01 um) and the fault dropped_tap_segment on the
+       mirror's ring; on the encoder's ring pending
+       todas:fault:dropped_tap_segment
+   * - B3
+     - A minimum inverter on a slow node adds about 1.8 uA of crossover
+       current, bringing the total to 4.0 uA at ff.
+     - medium
+     - Stages on slow nodes current-starved to 1 uA peak, each with a budget
+       line.
+     - pending encoder:spec:* (transfer idd_ua at ff)
+   * - B4
+     - Mirrors sized for 1 % mismatch and the rings came to about 19,800 um2.
+     - medium
+     - No mirror in the signal path, mismatch target of 1.5 % of span, area
+       allotted by block.
+     - pending encoder:spec:* (area) and encoder:goals:delay_sigma_pct
+   * - B4, second part
+     - A 40-sample sigma can read 0.78 to 1.22 times the true value.
+     - medium
+     - Aim at 1.5 % of span, not 2 %.
+     - pending encoder:goals:delay_sigma_pct
+   * - L2, second part
+     - A measure that pairs a CLK edge with the next period's OUT edge reads
+       a missed 10 nA delay as about 19 us and passes.
+     - high
+     - A delay only between a CLK edge and the next, no figure for a missing
+       edge.
+     - pending encoder:spec:* (the delays.py case with a missing edge comes
+       with the transfer bench)
+   * - B5
+     - Four full passes would simulate about 1,100 periods.
+     - low
+     - One period per input value, only quarter_timing_cap simulates again.
+     - .ci/run prints the wall time of each stage; the fault is pending
+       todas:fault:quarter_timing_cap
+   * - Plan risk
+     - A PMOS gate referred to VSS sees 20 MHz ripple, and 50 mV changes a
+       subthreshold current about fourfold.
+     - high
+     - PMOS gates held to VDD and NMOS gates to VSS, V0 settling through the
+       reset switch.
+     - pending encoder:spec:* (ripple) and todas:case:ripple_phases
+   * - S1
+     - At 10 nA the inputs cross near 10 mV, so a 2 mV offset sigma is 20 % of
+       Iin, yet the 100 nA sigma row passes.
+     - high
+     - Offset sigma of 0.8 mV or less at 10 mV, per-sample linearity and span
+       printed.
+     - pending encoder:spec:* (mismatch stretch rows)
+   * - S2
+     - An ABAB resistor row has centroids a pitch apart and no ring, and the
+       centroid check read only gates.
+     - high
+     - ABBA columns in a dummy ring, centroids by body area, C_T stacked
+       over the resistors.
+     - pending todas:primitive:resistor_array and todas:check:centroid
+   * - S3
+     - The 1 uA crossing reaches 1.35 V at ss and -40 C and starves a PMOS
+       pair.
+     - medium
+     - Input range of 5 mV to 1.4 V at every corner and crossing.
+     - pending encoder:spec:* and todas:crossings:log_encoder
+   * - S4
+     - About 0.1 pF on the timing node pushes the 10 nA edge to 10.2 us at ss
+       and -40 C.
+     - medium
+     - C_T drawn at 1.1 pF, tau and V0 fitted to the V_CT waveform.
+     - pending encoder:spec:* (transfer at ss, extracted)
+   * - S5
+     - A PMOS pair in a VDD well couples about 7 mV of ripple onto IIN and C_T.
+     - medium
+     - The pair's own n-well on its common source, no VDD well near the
+       resistors.
+     - pending encoder:spec:* (ripple on the extracted netlist)
+   * - R2-1
+     - Four ripple phases 12.5 ns apart can read about half the worst shift,
+       so a 1.8 % shift prints as 0.96 % and passes.
+     - high
+     - Step the phase over the whole 50 ns in 16 or more steps, then refine
+       round the largest shift.
+     - pending todas:case:ripple_phases
+   * - R2-2
+     - With a DC supply or a fast step the reference starts, but on a 10 ms
+       ramp a capacitive kick gives 18 pA and the reference can stay off.
+     - high
+     - Start-up bench from discharged nodes with 1 us and 10 ms VDD ramps at
+       tt, ss, ff and slow-cold, valid OUT delays afterwards.
+     - pending todas:case:startup_ramp
+   * - R2-3
+     - The deep n-well test reads only the cell's own devices, so a block
+       built from subcells passes with no device tested.
+     - high
+     - Take the devices of subcells, transformed to the parent, require
+       dnwell under each isolated one, and fail on an empty isolated group.
+     - pending todas:check:rings; until then tests/test_rings.py shows that a
+       cell that asks for a deep n-well cannot pass
+
+2 Limits
+========
+
+No limit of the specification was eased in either review or in the second
+review of the plan.

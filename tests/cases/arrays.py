@@ -1,0 +1,36 @@
+# ============================================================================
+#  arrays.py    Matched-array descriptions for the centroid check
+# ============================================================================
+
+from todas.cell import Cell, Isolation, Mos
+
+UNIT = Mos("nfet_01v8", w=1.0, l=1.0)
+LEGEND = {"A": "a", "B": "b", "D": None}
+
+
+def pair(name, rows):
+    """Two groups drawn in an explicit pattern, D for a dummy."""
+    counts = {"A": 0, "B": 0}
+    for row in rows:
+        for symbol in row:
+            if symbol in counts:
+                counts[symbol] += 1
+    cell = Cell(name, pins=["GA", "GB", "DA", "DB", "VSS"], isolation=Isolation())
+    cell.group("a", UNIT, count=counts["A"], d="DA", g="GA", s="VSS", b="VSS")
+    cell.group("b", UNIT, count=counts["B"], d="DB", g="GB", s="VSS", b="VSS")
+    cell.match(["a", "b"], pattern="explicit", rows=rows, legend=LEGEND)
+    return cell.validate()
+
+
+# rows are written top row first
+ABAB = ["DDDDDD", "DABABD", "DDDDDD"]
+AB = ["DDDD", "DABD", "DDDD"]
+SPLIT = ["DDDDDD", "DAAAAD", "DBBBBD", "DDDDDD"]
+ABBA_RINGED = ["DDDDDD", "DABBAD", "DDDDDD"]
+ABBA_BARE = ["ABBA"]
+# A at columns 1, 2, 6, 8 and B at 3, 4, 5, 7: centroids 4.25 and 4.75, half a pitch apart
+HALF_PITCH = ["DDDDDDDDDD", "DAABBBABAD", "DDDDDDDDDD"]
+# A at columns 1, 3, 7 and B at 2, 4, 5, 6: centroids 3.667 and 4.25, 0.583 pitch apart
+JUST_PAST = ["DDDDDDDDD", "DABABBBAD", "DDDDDDDDD"]
+# the mirror image of a ratio: B is written first, so the worst pair is found in either order
+BAAB_RINGED = ["DDDDDD", "DBAABD", "DDDDDD"]

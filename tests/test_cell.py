@@ -1,0 +1,119 @@
+# ============================================================================
+#  test_cell.py    Refusal of bad cell descriptions
+# ============================================================================
+
+import subprocess
+import sys
+
+import pytest
+
+from todas.cell import Cell, DescriptionError, Isolation, Mos
+
+UNIT = Mos("nfet_01v8", w=2.0, l=4.0)
+
+
+def mirror(unit=UNIT, pins=("IN", "OUT", "VSS"), isolation=None, out_drain="OUT"):
+    cell = Cell("m", pins=list(pins), isolation=isolation or Isolation())
+    cell.group("ref", unit, count=4, d="IN", g="IN", s="VSS", b="VSS")
+    cell.group("out", unit, count=4, d=out_drain, g="IN", s="VSS", b="VSS")
+    cell.match(["ref", "out"])
+    return cell
+
+
+def refused(cell, field):
+    with pytest.raises(DescriptionError) as error:
+        cell.validate()
+    assert field in str(error.value)
+    return str(error.value)
+
+
+def test_good_description_passes():
+    assert mirror().validate()
+
+
+def test_kit_device_not_allowed():
+    message = refused(mirror(Mos("nfet_g5v0d10v5", 2.0, 4.0)), "group ref.unit.device")
+    assert "not an allowed device" in message
+
+
+def test_allowed_device_that_is_not_a_mos():
+    refused(mirror(Mos("res_xhigh_po", 2.0, 4.0)), "group ref.unit.device")
+
+
+def test_zero_size():
+    refused(mirror(Mos("nfet_01v8", 0.0, 4.0)), "group ref.unit.w")
+
+
+def test_negative_size():
+    refused(mirror(Mos("nfet_01v8", 2.0, -4.0)), "group ref.unit.l")
+
+
+def test_size_off_grid():
+    message = refused(mirror(Mos("nfet_01v8", 2.003, 4.0)), "group ref.unit.w")
+    assert "grid" in message
+
+
+def test_size_on_grid_just_past_a_step():
+    assert mirror(Mos("nfet_01v8", 2.005, 4.0)).validate()
+
+
+def test_gate_too_short_for_the_unit():
+    refused(mirror(Mos("nfet_01v8", 2.0, 0.5)), "group ref.unit.l")
+
+
+def test_unknown_supply_pin():
+    refused(mirror(isolation=Isolation(supply="VSX")), "isolation.supply")
+
+
+def test_dangling_pin():
+    refused(mirror(pins=("IN", "OUT", "BIAS", "VSS")), "pin BIAS")
+
+
+def test_dangling_internal_net():
+    refused(mirror(pins=("IN", "VSS"), out_drain="N1"), "net N1")
+
+
+def test_unknown_terminal():
+    cell = Cell("m", pins=["IN", "VSS"])
+    cell.group("ref", UNIT, count=2, d="IN", g="IN", s="VSS", b="VSS", x="IN")
+    refused(cell, "group ref.x")
+
+
+def test_zero_count():
+    cell = mirror()
+    cell.groups["out"].count = 0
+    refused(cell, "group out.count")
+
+
+def test_odd_count_in_common_centroid_is_refused_when_placed(root, tmp_path):
+    bad = tmp_path / "odd.py"
+    bad.write_text(
+        "from todas.cell import Cell, Mos\n"
+        "U = Mos('nfet_01v8', w=2.0, l=4.0)\n"
+        "CELL = Cell('odd', pins=['IN', 'OUT', 'VSS'])\n"
+        "CELL.group('ref', U, count=3, d='IN', g='IN', s='VSS', b='VSS')\n"
+        "CELL.group('out', U, count=4, d='OUT', g='IN', s='VSS', b='VSS')\n"
+        "CELL.match(['ref', 'out'])\n")
+    out = tmp_path / "build"
+    run = subprocess.run([sys.executable, "-m", "todas", "build", str(bad), "--out", str(out)],
+                         cwd=root, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "group ref.count" in run.stderr
+    assert not out.exists()
+
+
+def test_refused_description_writes_nothing(root, tmp_path):
+    bad = tmp_path / "bad.py"
+    bad.write_text(
+        "from todas.cell import Cell, Mos\n"
+        "U = Mos('nfet_01v8', w=2.0, l=4.0)\n"
+        "CELL = Cell('bad', pins=['IN', 'OUT', 'VSS'])\n"
+        "CELL.group('ref', U, count=4, d='IN', g='IN', s='VSS', b='VSS')\n"
+        "CELL.group('out', U, count=4, d='OUT', g='IN', s='VSS', b='VSS', x='IN')\n"
+        "CELL.match(['ref', 'out'])\n")
+    out = tmp_path / "build"
+    run = subprocess.run([sys.executable, "-m", "todas", "build", str(bad), "--out", str(out)],
+                         cwd=root, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "group out.x" in run.stderr
+    assert not out.exists()

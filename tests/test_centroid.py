@@ -1,0 +1,102 @@
+# ============================================================================
+#  test_centroid.py    Common-centroid check on drawn arrays
+# ============================================================================
+
+import pytest
+
+from cases import arrays
+from todas import tile
+from todas.checks import CheckError, centroid
+from todas.checks.devices import Device
+
+
+def judged(tmp_path, name):
+    cell = arrays.pair(name.lower(), getattr(arrays, name))
+    path = tmp_path / f"{name}.gds"
+    tile.write(cell, path)
+    return centroid.check(cell, path)
+
+
+@pytest.mark.parametrize("name", ["ABAB", "AB", "SPLIT", "JUST_PAST"])
+def test_arrays_that_are_not_common_centroid_fail(tmp_path, name):
+    result = judged(tmp_path, name)
+    assert not result.passed
+    assert any("pitch apart" in failure for failure in result.failures)
+
+
+@pytest.mark.parametrize("name", ["ABBA_RINGED", "BAAB_RINGED", "HALF_PITCH"])
+def test_ringed_common_centroid_arrays_pass(tmp_path, name):
+    result = judged(tmp_path, name)
+    assert result.passed, result.report()
+
+
+def test_just_past_half_a_pitch_reports_the_distance(tmp_path):
+    result = judged(tmp_path, "JUST_PAST")
+    assert "0.583 pitch apart in x" in result.failures[0]
+
+
+def test_array_without_its_dummy_ring_fails(tmp_path):
+    result = judged(tmp_path, "ABBA_BARE")
+    assert not result.passed
+    assert all("outer ring" in failure for failure in result.failures)
+    assert len(result.failures) == 4
+
+
+def test_mirror_passes(mirror, mirror_gds):
+    assert centroid.check(mirror, mirror_gds).passed
+
+
+def test_missing_gds_cannot_pass(mirror, tmp_path):
+    with pytest.raises(CheckError, match="no such GDS"):
+        centroid.check(mirror, tmp_path / "none.gds")
+
+
+def test_garbled_gds_cannot_pass(mirror, mirror_gds, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(mirror_gds.read_bytes()[:300])
+    with pytest.raises(CheckError, match="unreadable"):
+        centroid.check(mirror, garbled)
+
+
+def test_gds_without_the_cell_cannot_pass(mirror, tmp_path):
+    other = arrays.pair("other", arrays.ABBA_RINGED)
+    path = tmp_path / "other.gds"
+    tile.write(other, path)
+    with pytest.raises(CheckError, match="no cell named mirror_n_1to1"):
+        centroid.check(mirror, path)
+
+
+# ----------------------------------------------------------------------------
+#  The judging arithmetic on its own
+# ----------------------------------------------------------------------------
+
+def test_limit_is_half_a_pitch_on_each_axis():
+    at_limit = {"a": (0.0, 0.0), "b": (2.5, 0.0)}
+    past = {"a": (0.0, 0.0), "b": (2.5 + 0.001, 0.0)}
+    assert centroid.worst_pair(at_limit, 5.0, 4.0)[4] == pytest.approx(0.5)
+    assert centroid.worst_pair(past, 5.0, 4.0)[4] > 0.5
+    # y is measured with the y pitch, not the x pitch
+    assert centroid.worst_pair({"a": (0, 0), "b": (0, 2.1)}, 5.0, 4.0)[4] == pytest.approx(0.525)
+
+
+@pytest.mark.parametrize("names", [("a", "b", "c"), ("c", "b", "a")])
+def test_worst_pair_is_found_in_either_order(names):
+    first, second, third = names
+    centroids = {first: (0.0, 0.0), second: (1.0, 0.0), third: (3.0, 0.0)}
+    a, b, dx, dy, share = centroid.worst_pair(centroids, 5.0, 4.0)
+    assert {a, b} == {first, third}
+    assert share == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_outer_ring_uses_least_and_greatest_coordinates(mirror, order):
+    # a 3 by 3 array with the lone active device in a corner, listed in both orders
+    devices = [Device("NMOS", 5.0 * c, 4.0 * r, 8.0, "VSS", "VSS", "VSS")
+               for r in range(3) for c in range(3) if (r, c) != (2, 2)]
+    devices += [Device("NMOS", 10.0, 8.0, 8.0, "IN", "IN", "VSS"),
+                Device("NMOS", 5.0, 4.0, 8.0, "OUT", "IN", "VSS")]
+    result = centroid.Result("centroid", mirror.name)
+    centroid.judge(mirror, mirror.matches[0], devices[::order], result)
+    assert any("outer ring" in failure and "(10.000, 8.000)" in failure for failure in result.failures)
+    assert not any("(5.000, 4.000)" in failure and "outer ring" in failure
+                   for failure in result.failures)

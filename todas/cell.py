@@ -1,0 +1,221 @@
+# ============================================================================
+#  cell.py    Cell description classes and their validation
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+from todas import kit
+
+
+class DescriptionError(ValueError):
+    """A cell description that the compiler refuses."""
+
+    def __init__(self, cell, field_name, message):
+        self.cell = cell
+        self.field = field_name
+        super().__init__(f"{cell}: {field_name}: {message}")
+
+
+# ----------------------------------------------------------------------------
+#  Devices
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Mos:
+    device: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return kit.DEVICES[self.device]
+
+    def problems(self):
+        found = []
+        if self.device not in kit.DEVICES:
+            allowed = ", ".join(sorted(kit.DEVICES))
+            found.append(("device", f"'{self.device}' is not an allowed device ({allowed})"))
+            return found
+        if self.device not in ("nfet_01v8", "pfet_01v8"):
+            found.append(("device", f"'{self.device}' is not a MOS device"))
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                found.append((name, f"{value!r} is not a number"))
+            elif value <= 0:
+                found.append((name, f"{value} um is not a positive size"))
+            elif not kit.on_grid(value):
+                found.append((name, f"{value} um is off the {kit.GRID * 1000:.0f} nm grid"))
+            elif value < kit.MOS_MIN[name]:
+                found.append((name, f"{value} um is below the kit's {kit.MOS_MIN[name]} um"))
+        return found
+
+
+@dataclass(frozen=True)
+class Isolation:
+    guard_ring: bool = True
+    deep_nwell: bool = False
+    supply: str = "VSS"
+    well: str = "VDD"
+
+
+@dataclass
+class Group:
+    name: str
+    unit: Mos
+    count: int
+    nets: dict
+
+
+@dataclass
+class Match:
+    groups: list
+    pattern: str
+    dummies: str
+    rows: list = None
+    legend: dict = None
+
+
+PATTERNS = ("common_centroid", "explicit")
+DUMMIES = ("ring",)
+
+
+# ----------------------------------------------------------------------------
+#  Cell
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    name: str
+    pins: list
+    isolation: Isolation = field(default_factory=Isolation)
+    groups: dict = field(default_factory=dict)
+    matches: list = field(default_factory=list)
+    source: str = ""
+
+    def group(self, name, unit, count, **nets):
+        if name in self.groups:
+            raise DescriptionError(self.name, f"group {name}", "defined twice")
+        self.groups[name] = Group(name, unit, count, dict(nets))
+        return self.groups[name]
+
+    def match(self, groups, pattern="common_centroid", dummies="ring", rows=None, legend=None):
+        self.matches.append(Match(list(groups), pattern, dummies, rows, legend))
+        return self.matches[-1]
+
+    # ------------------------------------------------------------------------
+    #  Validation
+    # ------------------------------------------------------------------------
+
+    def validate(self):
+        """Raise DescriptionError on the first problem; return self."""
+        self._check_pins()
+        for group in self.groups.values():
+            self._check_group(group)
+        self._check_nets()
+        for index, match in enumerate(self.matches):
+            self._check_match(index, match)
+        return self
+
+    def fail(self, field_name, message):
+        raise DescriptionError(self.name, field_name, message)
+
+    def _check_pins(self):
+        if not self.pins:
+            self.fail("pins", "a cell needs at least one pin")
+        if len(set(self.pins)) != len(self.pins):
+            self.fail("pins", "a pin is listed twice")
+        for attribute in ("supply", "well"):
+            net = getattr(self.isolation, attribute)
+            if attribute == "well" and not self.isolation.deep_nwell:
+                continue
+            if net not in self.pins:
+                self.fail(f"isolation.{attribute}", f"unknown pin '{net}'")
+
+    def _check_group(self, group):
+        where = f"group {group.name}"
+        if not isinstance(group.unit, Mos):
+            self.fail(f"{where}.unit", f"{group.unit!r} is not a Mos unit")
+        for name, message in group.unit.problems():
+            self.fail(f"{where}.unit.{name}", message)
+        if group.unit.device not in kit.DRAWN:
+            self.fail(f"{where}.unit.device", f"'{group.unit.device}' cannot be drawn yet")
+        for name, least in kit.UNIT_MIN.items():
+            if getattr(group.unit, name) < least:
+                self.fail(f"{where}.unit.{name}", f"{getattr(group.unit, name)} um is below the "
+                                                  f"{least} um that the tiler's unit needs")
+        if not isinstance(group.count, int) or isinstance(group.count, bool) or group.count < 1:
+            self.fail(f"{where}.count", f"{group.count!r} is not a positive whole count")
+        for terminal in group.nets:
+            if terminal not in kit.MOS_TERMINALS:
+                self.fail(f"{where}.{terminal}", "unknown terminal (use d, g, s, b)")
+        for terminal in kit.MOS_TERMINALS:
+            net = group.nets.get(terminal)
+            if not isinstance(net, str) or not net:
+                self.fail(f"{where}.{terminal}", "terminal has no net")
+        if group.nets["b"] != self.isolation.supply:
+            self.fail(f"{where}.b", f"an nfet body must be on the substrate pin '{self.isolation.supply}'")
+
+    def _check_nets(self):
+        reach = {}
+        for group in self.groups.values():
+            for terminal, net in group.nets.items():
+                reach.setdefault(net, set()).add((group.name, terminal))
+        for pin in self.pins:
+            if pin not in reach and pin != self.isolation.supply:
+                self.fail(f"pin {pin}", "dangling: no device reaches it")
+        for net, ends in reach.items():
+            if net not in self.pins and len(ends) < 2:
+                self.fail(f"net {net}", "dangling: only one terminal reaches it and it is no pin")
+
+    def _check_match(self, index, match):
+        where = f"match[{index}]"
+        if match.pattern not in PATTERNS:
+            self.fail(f"{where}.pattern", f"unknown pattern '{match.pattern}'")
+        if match.dummies not in DUMMIES:
+            self.fail(f"{where}.dummies", f"unknown dummy style '{match.dummies}'")
+        if len(match.groups) < 2:
+            self.fail(f"{where}.groups", "a match needs two groups or more")
+        units = set()
+        for name in match.groups:
+            if name not in self.groups:
+                self.fail(f"{where}.groups", f"unknown group '{name}'")
+            units.add(self.groups[name].unit)
+        if len(units) != 1:
+            self.fail(f"{where}.groups", "matched groups must share one unit")
+        if match.pattern == "explicit":
+            self._check_rows(where, match)
+
+    def _check_rows(self, where, match):
+        if not match.rows or not match.legend:
+            self.fail(f"{where}.rows", "an explicit pattern needs rows and a legend")
+        if len({len(row) for row in match.rows}) != 1:
+            self.fail(f"{where}.rows", "rows differ in length")
+        counts = {}
+        for row in match.rows:
+            for symbol in row:
+                if symbol not in match.legend:
+                    self.fail(f"{where}.rows", f"symbol '{symbol}' is not in the legend")
+                group = match.legend[symbol]
+                if group is not None and group not in match.groups:
+                    self.fail(f"{where}.legend", f"unknown group '{group}'")
+                counts[group] = counts.get(group, 0) + 1
+        for name in match.groups:
+            if counts.get(name, 0) != self.groups[name].count:
+                self.fail(f"{where}.rows", f"group {name} appears {counts.get(name, 0)} times, "
+                                           f"its count is {self.groups[name].count}")
+
+
+# ----------------------------------------------------------------------------
+#  Loading a description file
+# ----------------------------------------------------------------------------
+
+def load(path):
+    """Run a description file and return its validated CELL."""
+    import runpy
+    namespace = runpy.run_path(str(path))
+    if "CELL" not in namespace:
+        raise DescriptionError(str(path), "CELL", "the description defines no CELL")
+    cell = namespace["CELL"]
+    cell.source = str(path)
+    return cell.validate()

@@ -1,0 +1,133 @@
+# ============================================================================
+#  centroid.py    Common-centroid and dummy-ring check from GDS
+# ============================================================================
+
+from itertools import combinations
+
+from todas.checks import Result, read_layout
+from todas.checks import devices as extraction
+
+# coordinates closer than this are one row or column (um)
+SAME = 0.01
+
+
+def signature(d, g, s):
+    return g, frozenset((d, s))
+
+
+def assign(cell, match, found):
+    """Split extracted devices into the match's groups and dummies."""
+    supply = cell.isolation.supply
+    wanted = {}
+    for name in match.groups:
+        nets = cell.groups[name].nets
+        key = signature(nets["d"], nets["g"], nets["s"])
+        if key in wanted:
+            raise ValueError(f"groups {wanted[key]} and {name} have the same terminal nets")
+        wanted[key] = name
+    members = {name: [] for name in match.groups}
+    dummies, others = [], []
+    for device in found:
+        if device.d == device.g == device.s == supply:
+            dummies.append(device)
+        elif signature(device.d, device.g, device.s) in wanted:
+            members[wanted[signature(device.d, device.g, device.s)]].append(device)
+        else:
+            others.append(device)
+    return members, dummies, others
+
+
+def centroid(group):
+    area = sum(device.area for device in group)
+    return (sum(device.x * device.area for device in group) / area,
+            sum(device.y * device.area for device in group) / area)
+
+
+def pitch(values):
+    """Smallest spacing between distinct coordinates, or None for one line."""
+    lines = distinct(values)
+    gaps = [b - a for a, b in zip(lines, lines[1:])]
+    return min(gaps) if gaps else None
+
+
+def distinct(values):
+    lines = []
+    for value in sorted(values):
+        if not lines or value - lines[-1] > SAME:
+            lines.append(value)
+    return lines
+
+
+def worst_pair(centroids, pitch_x, pitch_y):
+    """The pair of groups farthest apart in pitches, with that distance per axis.
+
+    Returns (name_a, name_b, dx_pitches, dy_pitches, share) where share is the
+    larger of the two axis distances; None when there is no pair.
+    """
+    worst = None
+    for a, b in combinations(sorted(centroids), 2):
+        dx = abs(centroids[a][0] - centroids[b][0]) / pitch_x if pitch_x else 0.0
+        dy = abs(centroids[a][1] - centroids[b][1]) / pitch_y if pitch_y else 0.0
+        share = max(dx, dy)
+        if worst is None or share > worst[4]:
+            worst = (a, b, dx, dy, share)
+    return worst
+
+
+def judge(cell, match, found, result):
+    members, dummies, others = assign(cell, match, found)
+    for name, group in members.items():
+        expected = cell.groups[name].count
+        if len(group) != expected:
+            result.fail(f"group {name}: {len(group)} devices in the layout, {expected} described")
+    if any(not group for group in members.values()):
+        return
+
+    active = [device for group in members.values() for device in group]
+    pitch_x = pitch([device.x for device in active + dummies])
+    pitch_y = pitch([device.y for device in active + dummies])
+
+    # the array: its groups and every dummy within a pitch and a half of them
+    x0, x1 = min(d.x for d in active), max(d.x for d in active)
+    y0, y1 = min(d.y for d in active), max(d.y for d in active)
+    reach_x = 1.5 * pitch_x if pitch_x else SAME
+    reach_y = 1.5 * pitch_y if pitch_y else SAME
+    near = [d for d in dummies
+            if x0 - reach_x <= d.x <= x1 + reach_x and y0 - reach_y <= d.y <= y1 + reach_y]
+    array = active + near
+
+    centroids = {name: centroid(group) for name, group in members.items()}
+    for name, (x, y) in sorted(centroids.items()):
+        result.notes.append(f"group {name}: centroid at ({x:.3f}, {y:.3f}) um")
+    result.notes.append(f"pitch {pitch_x or 0:.3f} by {pitch_y or 0:.3f} um")
+    worst = worst_pair(centroids, pitch_x, pitch_y)
+    if worst and worst[4] > 0.5 + 1e-9:
+        a, b, dx, dy, _ = worst
+        result.fail(f"centroids of {a} and {b} are {dx:.3f} pitch apart in x and "
+                    f"{dy:.3f} in y; the limit is 0.5 pitch")
+
+    # the outer ring of the array holds dummies only
+    xs, ys = distinct(d.x for d in array), distinct(d.y for d in array)
+    edge = [d for d in active
+            if min(abs(d.x - xs[0]), abs(d.x - xs[-1]), abs(d.y - ys[0]), abs(d.y - ys[-1])) <= SAME]
+    for device in edge:
+        result.fail(f"device {device.d}/{device.g}/{device.s} at ({device.x:.3f}, {device.y:.3f}) um "
+                    f"sits on the outer ring of the array")
+    return others
+
+
+def check(cell, gds_path):
+    result = Result("centroid", cell.name)
+    layout, top = read_layout(gds_path, cell.name)
+    found = extraction.extract(layout, top)
+    if not found:
+        result.fail("no MOS device found in the layout")
+        return result
+    if not cell.matches:
+        result.fail("the description has no matched array to check")
+    for match in cell.matches:
+        others = judge(cell, match, found, result)
+        for device in others or []:
+            result.notes.append(f"device at ({device.x:.3f}, {device.y:.3f}) um is in no group of "
+                                f"{'/'.join(match.groups)}")
+    return result

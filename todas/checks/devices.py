@@ -1,0 +1,111 @@
+# ============================================================================
+#  devices.py    MOS devices and their nets, extracted from GDS
+# ============================================================================
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from todas import kit
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str          # NMOS or PMOS
+    x: float           # gate centroid (um)
+    y: float
+    area: float        # gate area (um2)
+    d: str
+    g: str
+    s: str
+
+
+CONDUCTORS = [("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via1"),
+              ("via1", "met2"), ("met2", "via2"), ("via2", "met3")]
+LABELS = ["li1", "met1", "met2", "met3"]
+
+
+def extract(layout, cell):
+    """Every MOS gate of the flattened cell with its drain, gate and source nets.
+
+    Nets take their names from text labels on li1 to met3; an unlabelled net
+    keeps KLayout's '$n' name.
+    """
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    l2n.threads = 1
+
+    def polygons(name):
+        return l2n.make_polygon_layer(layout.layer(*kit.LAYERS[name]), name)
+
+    diff, poly, nsdm, psdm = (polygons(name) for name in ("diff", "poly", "nsdm", "psdm"))
+    metals = {name: polygons(name) for name in ("licon", "li1", "mcon", "met1", "via1",
+                                                "met2", "via2", "met3")}
+    texts = {name: l2n.make_text_layer(layout.layer(*kit.LAYERS[f"{name}.lbl"]), f"{name}.lbl")
+             for name in LABELS}
+
+    gates, terminals = {}, {}
+    for kind, implant in (("NMOS", nsdm), ("PMOS", psdm)):
+        gates[kind] = diff & poly & implant
+        terminals[kind] = (diff - poly) & implant
+        l2n.register(gates[kind], f"gate_{kind}")
+        l2n.register(terminals[kind], f"sd_{kind}")
+        l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor(kind),
+                            {"SD": terminals[kind], "G": gates[kind], "P": poly})
+
+    for region in [poly] + list(terminals.values()) + list(metals.values()):
+        l2n.connect(region)
+    for region in terminals.values():
+        l2n.connect(region, metals["licon"])
+    l2n.connect(poly, metals["licon"])
+    for lower, upper in CONDUCTORS:
+        l2n.connect(metals[lower], metals[upper])
+    for name, text in texts.items():
+        l2n.connect(metals[name], text)
+    l2n.extract_netlist()
+
+    netlist = l2n.netlist()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(cell.name)
+    dbu = layout.dbu
+
+    gate_polygons = {}
+    for kind, region in gates.items():
+        flat = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"])))
+        flat &= kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"])))
+        flat &= kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[
+            "nsdm" if kind == "NMOS" else "psdm"])))
+        gate_polygons[kind] = list(flat.merged().each())
+
+    found = []
+    for device in circuit.each_device() if circuit else []:
+        kind = device.device_class().name
+        point = kdb.Point(round(device.trans.disp.x / dbu), round(device.trans.disp.y / dbu))
+        owners = [p for p in gate_polygons[kind] if p.inside(point)]
+        if len(owners) != 1:
+            raise ValueError(f"device at {device.trans.disp} has {len(owners)} gate shapes")
+        gate = owners[0]
+        center = _centroid(gate)
+        nets = {}
+        for index, terminal in enumerate(device.device_class().terminal_definitions()):
+            net = device.net_for_terminal(index)
+            nets[terminal.name] = net.expanded_name() if net is not None else "(open)"
+        found.append(Device(kind, center[0] * dbu, center[1] * dbu, gate.area() * dbu * dbu,
+                            nets["D"], nets["G"], nets["S"]))
+    return found
+
+
+def _centroid(polygon):
+    """Area centroid of a polygon in database units."""
+    area2 = 0
+    cx = cy = 0.0
+    points = list(polygon.each_point_hull())
+    for (x0, y0), (x1, y1) in zip(((p.x, p.y) for p in points),
+                                  ((p.x, p.y) for p in points[1:] + points[:1])):
+        cross = x0 * y1 - x1 * y0
+        area2 += cross
+        cx += (x0 + x1) * cross
+        cy += (y0 + y1) * cross
+    if area2 == 0:
+        box = polygon.bbox()
+        return (box.left + box.right) / 2, (box.bottom + box.top) / 2
+    return cx / (3 * area2), cy / (3 * area2)

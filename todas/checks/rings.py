@@ -1,0 +1,119 @@
+# ============================================================================
+#  rings.py    Substrate guard-ring check of one cell's own shapes
+# ============================================================================
+
+import klayout.db as kdb
+
+from todas import kit
+from todas.checks import Result, read_layout, layer_index
+
+# longest stretch of ring allowed between two contacts, edge to edge (um)
+MAX_CONTACT_GAP = 1.0
+
+
+def own(layout, cell, name):
+    return kdb.Region(cell.shapes(layer_index(layout, name)))
+
+
+def ring_net(layout, cell, tap, point):
+    """Name of the net that the ring's tap reaches through the cell's own shapes."""
+    flat = kdb.Layout()
+    flat.dbu = layout.dbu
+    copy = flat.create_cell(cell.name)
+    for name in ("tap", "licon", "li1", "mcon", "met1", "via1", "met2",
+                 "li1.lbl", "met1.lbl", "met2.lbl"):
+        target = flat.layer(*kit.LAYERS[name])
+        copy.shapes(target).insert(cell.shapes(layer_index(layout, name)))
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, copy, []))
+    l2n.threads = 1
+    regions = {name: l2n.make_polygon_layer(flat.layer(*kit.LAYERS[name]), name)
+               for name in ("tap", "licon", "li1", "mcon", "met1", "via1", "met2")}
+    order = ["tap", "licon", "li1", "mcon", "met1", "via1", "met2"]
+    for name in order:
+        l2n.connect(regions[name])
+    for lower, upper in zip(order, order[1:]):
+        l2n.connect(regions[lower], regions[upper])
+    for name in ("li1", "met1", "met2"):
+        text = l2n.make_text_layer(flat.layer(*kit.LAYERS[f"{name}.lbl"]), f"{name}.lbl")
+        l2n.connect(regions[name], text)
+    l2n.extract_netlist()
+    net = l2n.probe_net(regions["tap"], point)
+    return net.name if net is not None else None
+
+
+def check(cell, gds_path):
+    result = Result("rings", cell.name)
+    layout, top = read_layout(gds_path, cell.name)
+    dbu = layout.dbu
+    supply = cell.isolation.supply
+
+    if cell.isolation.deep_nwell:
+        result.fail("the deep n-well part of the ring check is not built yet, so an isolated cell "
+                    "cannot pass")
+
+    # p-taps of the cell's own shapes, outside any deep n-well
+    ptap = (own(layout, top, "tap") & own(layout, top, "psdm")) - own(layout, top, "dnwell")
+    pieces = list(ptap.merged().each())
+    if not pieces:
+        result.fail("no p-tap ring in the cell's own shapes")
+        return result
+    if len(pieces) > 1:
+        for piece in pieces:
+            box = piece.bbox()
+            result.fail(f"p-tap piece at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um: "
+                        f"the ring is in {len(pieces)} pieces, not one closed loop")
+        return result
+    ring = pieces[0]
+    if ring.holes() != 1:
+        box = ring.bbox()
+        result.fail(f"the p-tap ring at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um is open: "
+                    f"it has {ring.holes()} holes, not one")
+        return result
+    hole = kdb.Polygon(list(ring.each_point_hole(0)))
+    inside = kdb.Region(hole)
+
+    # every device and subcell box of the cell lies in the hole
+    gates = own(layout, top, "diff") & own(layout, top, "poly")
+    for gate in gates.each():
+        if not kdb.Region(gate).inside(inside).count():
+            box = gate.bbox()
+            result.fail(f"device at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um "
+                        f"is outside the ring")
+    for instance in top.each_inst():
+        box = instance.bbox()
+        if not kdb.Region(box).inside(inside).count():
+            result.fail(f"subcell {instance.cell.name} at ({box.left * dbu:.3f}, "
+                        f"{box.bottom * dbu:.3f}) um is outside the ring")
+
+    # contacts along the whole loop: an uncontacted stretch that spans the
+    # ring from its hole to its hull is a gap
+    contacts = own(layout, top, "licon") & kdb.Region(ring)
+    reach = round(MAX_CONTACT_GAP / 2 / dbu)
+    bare = kdb.Region(ring) - contacts.sized(reach)
+    hull_edges = kdb.Region(kdb.Polygon(list(ring.each_point_hull()))).edges()
+    hole_edges = inside.edges()
+    for piece in bare.each():
+        region = kdb.Region(piece)
+        if region.interacting(hull_edges).count() and region.interacting(hole_edges).count():
+            box = piece.bbox()
+            result.fail(f"ring without contacts from ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) "
+                        f"to ({box.right * dbu:.3f}, {box.top * dbu:.3f}) um")
+    result.notes.append(f"{contacts.count()} contacts on the ring")
+
+    # the ring is on the supply
+    first = kdb.Point(*_inner_point(ring))
+    name = ring_net(layout, top, ring, first)
+    if name != supply:
+        result.fail(f"the ring is on net {name or 'without a name'}, not on {supply}")
+    return result
+
+
+def _inner_point(polygon):
+    """A point inside the ring's body, not on its hole."""
+    region = kdb.Region(polygon)
+    for piece in region.decompose_trapezoids_to_region().each():
+        box = piece.bbox()
+        point = box.center()
+        if polygon.inside(point):
+            return point.x, point.y
+    raise ValueError("ring has no interior point")

@@ -1,0 +1,165 @@
+# ============================================================================
+#  devices.py    Unit geometry of MOS devices, contacts and vias
+# ============================================================================
+
+from dataclasses import dataclass
+import math
+
+import klayout.db as kdb
+
+from todas import kit
+from todas.kit import rule
+
+DBU = 0.001
+
+
+def snap(value):
+    return round(value / kit.GRID) * kit.GRID
+
+
+def box(x0, y0, x1, y1):
+    return kdb.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU))
+
+
+def layer(layout, name):
+    number, datatype = kit.LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def rect(layout, cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(layout, name)).insert(box(x0, y0, x1, y1))
+
+
+def cut_row(count_span, size, space, margin=0.0):
+    """Centres of the most cuts of one size that fit a span, centred."""
+    usable = count_span - 2 * margin
+    count = max(1, int(math.floor((usable + space) / (size + space) + 1e-9)))
+    pitch = size + space
+    first = (count_span - (count - 1) * pitch) / 2
+    return [snap(first + i * pitch) for i in range(count)]
+
+
+# ----------------------------------------------------------------------------
+#  Via1
+# ----------------------------------------------------------------------------
+
+def via1(layout, cell, x, y):
+    """A via1 cut centred at x, y; the caller draws both metals round it."""
+    half = rule("via.1a") / 2
+    rect(layout, cell, "via1", x - half, y - half, x + half, y + half)
+
+
+# ----------------------------------------------------------------------------
+#  MOS unit
+# ----------------------------------------------------------------------------
+
+@dataclass
+class MosUnit:
+    """A drawn unit in its pitch box, with its three met1 stubs.
+
+    Stubs run from the device up through the routing channel at the top of
+    the box; the array drops a via1 where a stub crosses its net's track.
+    """
+    cell: object
+    pitch_x: float
+    pitch_y: float
+    stub_x: dict          # terminal -> x of the stub centre
+    channel_y0: float     # bottom of the channel
+    channel_y1: float     # top of the channel
+    gate_box: tuple
+
+
+TRACK_WIDTH = 0.30
+TRACK_SPACE = 0.20
+STUB_WIDTH = rule("via.1a") + 2 * rule("via.4a")     # 0.26
+
+
+def channel_height(tracks):
+    return tracks * TRACK_WIDTH + (tracks - 1) * TRACK_SPACE
+
+
+def track_y(unit, index):
+    return unit.channel_y0 + index * (TRACK_WIDTH + TRACK_SPACE) + TRACK_WIDTH / 2
+
+
+def draw_nfet_unit(layout, name, mos, tracks):
+    """Draw one nfet_01v8 unit, gate vertical, with a channel of tracks."""
+    cell = layout.create_cell(name)
+    w, l = mos.w, mos.l
+    cut = rule("licon.1")
+
+    # source and drain width beyond the gate
+    sd = snap(rule("licon.11") + cut + rule("licon.5c"))
+    gap_x = 0.43
+    pitch_x = snap(l + 2 * sd + gap_x)
+
+    x_diff0 = snap(gap_x / 2)
+    x_gate0 = snap(x_diff0 + sd)
+    x_gate1 = snap(x_gate0 + l)
+    x_diff1 = snap(x_gate1 + sd)
+
+    poly_margin = 0.105
+    y_poly0 = poly_margin
+    y_diff0 = snap(y_poly0 + rule("poly.8"))
+    y_diff1 = snap(y_diff0 + w)
+
+    # diffusion
+    rect(layout, cell, "diff", x_diff0, y_diff0, x_diff1, y_diff1)
+
+    # source and drain contacts
+    half = cut / 2
+    xs = snap(x_gate0 - rule("licon.11") - half)
+    xd = snap(x_gate1 + rule("licon.11") + half)
+    margin = max(rule("licon.5c"), rule("licon.5a"))
+    ys = [y_diff0 + y for y in cut_row(w, cut, rule("licon.2"), margin + 0.05)]
+    for x in (xs, xd):
+        for y in ys:
+            rect(layout, cell, "licon", x - half, y - half, x + half, y + half)
+        li_y0 = snap(ys[0] - half - rule("li.5"))
+        li_y1 = snap(ys[-1] + half + rule("li.5"))
+        rect(layout, cell, "li1", x - half, li_y0, x + half, li_y1)
+
+    # gate head with its poly contacts
+    y_pc0 = snap(y_diff1 + rule("licon.14") + 0.01)
+    y_pc1 = y_pc0 + cut
+    y_poly1 = snap(y_pc1 + rule("licon.8a"))
+    rect(layout, cell, "poly", x_gate0, y_poly0, x_gate1, y_poly1)
+    head_margin = 0.30
+    gate_xs = [x_gate0 + x for x in cut_row(l, cut, rule("licon.2"), head_margin)]
+    for x in gate_xs:
+        rect(layout, cell, "licon", x - half, y_pc0, x + half, y_pc1)
+    npc = rule("licon.9")
+    rect(layout, cell, "npc", min(gate_xs) - half - npc, y_pc0 - npc,
+         max(gate_xs) + half + npc, y_pc1 + npc)
+    li_head0 = snap(min(gate_xs) - half - rule("li.5"))
+    li_head1 = snap(max(gate_xs) + half + rule("li.5"))
+    rect(layout, cell, "li1", li_head0, y_pc0 - rule("li.5"), li_head1, y_pc1 + rule("li.5"))
+    xg = snap((x_gate0 + x_gate1) / 2)
+    if xg - xs - STUB_WIDTH < rule("m1.2") - 1e-9:
+        raise ValueError(f"{name}: gate of {l} um leaves no room between the met1 stubs")
+
+    # routing channel above the head
+    stub_half = STUB_WIDTH / 2
+    y_gate_mcon = snap(y_pc0 + half)
+    channel_y0 = snap(y_gate_mcon + half + rule("m1.5") + 0.30)
+    channel_y1 = snap(channel_y0 + channel_height(tracks))
+    stub_top = snap(channel_y1 - TRACK_WIDTH / 2 + rule("via.1a") / 2 + rule("via.5a"))
+
+    # mcon columns and met1 stubs of source and drain
+    mcon_ys = [y_diff0 + y for y in cut_row(w, rule("ct.1"), rule("ct.2"), 0.15)]
+    for x in (xs, xd):
+        for y in mcon_ys:
+            rect(layout, cell, "mcon", x - half, y - half, x + half, y + half)
+        rect(layout, cell, "met1", x - stub_half, mcon_ys[0] - half - rule("m1.5"),
+             x + stub_half, stub_top)
+
+    # gate mcon and stub
+    rect(layout, cell, "mcon", xg - half, y_gate_mcon - half, xg + half, y_gate_mcon + half)
+    rect(layout, cell, "met1", xg - stub_half, y_gate_mcon - half - rule("m1.5"),
+         xg + stub_half, stub_top)
+
+    # implant over the whole pitch box, so neighbours merge into one
+    pitch_y = snap(stub_top + 0.30)
+    rect(layout, cell, "nsdm", 0, 0, pitch_x, pitch_y)
+    return MosUnit(cell, pitch_x, pitch_y, {"s": xs, "d": xd, "g": xg},
+                   channel_y0, channel_y1, (x_gate0, y_diff0, x_gate1, y_diff1))

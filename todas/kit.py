@@ -1,0 +1,129 @@
+# ============================================================================
+#  kit.py    SKY130 layers, drawing rules and device models
+# ============================================================================
+
+GRID = 0.005
+
+# ----------------------------------------------------------------------------
+#  GDS layers
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "dnwell":  (64, 18),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "licon":   (66, 44),
+    "li1":     (67, 20),
+    "li1.lbl": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "met1.lbl": (68, 5),
+    "met1.pin": (68, 16),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "met2.lbl": (69, 5),
+    "met2.pin": (69, 16),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "met3.lbl": (70, 5),
+    "met3.pin": (70, 16),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "met4.lbl": (71, 5),
+    "met4.pin": (71, 16),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "capm":    (89, 44),
+    "urpm":    (79, 20),
+    "rpm":     (86, 20),
+    "prbndry": (235, 4),
+}
+
+# Routing layers in LEF naming, bottom up
+METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+
+# ----------------------------------------------------------------------------
+#  Periphery rules (um), each under its rule name in the kit's rule manual
+# ----------------------------------------------------------------------------
+
+RULES = {
+    "difftap.1":  0.15,    # diff and tap width
+    "difftap.3":  0.27,    # diff and tap spacing
+    "poly.1a":    0.15,    # poly width
+    "poly.2":     0.21,    # poly spacing
+    "poly.4":     0.075,   # poly spacing to diff
+    "poly.7":     0.25,    # diff extension beyond gate
+    "poly.8":     0.13,    # poly extension beyond diff (endcap)
+    "licon.1":    0.17,    # licon size
+    "licon.2":    0.17,    # licon spacing
+    "licon.5a":   0.04,    # diff enclosure of licon
+    "licon.5c":   0.06,    # diff enclosure of licon, one direction
+    "licon.7":    0.12,    # tap enclosure of licon, one direction
+    "licon.8":    0.05,    # poly enclosure of licon
+    "licon.8a":   0.08,    # poly enclosure of licon, one direction
+    "licon.9":    0.11,    # npc enclosure of poly licon
+    "licon.11":   0.055,   # diff licon to gate
+    "licon.14":   0.19,    # poly licon to diff
+    "li.1":       0.17,    # li1 width
+    "li.3":       0.17,    # li1 spacing
+    "li.5":       0.08,    # li1 enclosure of licon, one direction
+    "li.6":       0.0561,  # li1 area (um2)
+    "ct.1":       0.17,    # mcon size
+    "ct.2":       0.19,    # mcon spacing
+    "m1.1":       0.14,    # met1 width
+    "m1.2":       0.14,    # met1 spacing
+    "m1.4":       0.03,    # met1 enclosure of mcon
+    "m1.5":       0.06,    # met1 enclosure of mcon, one direction
+    "m1.6":       0.083,   # met1 area (um2)
+    "via.1a":     0.15,    # via1 size
+    "via.2":      0.17,    # via1 spacing
+    "via.4a":     0.055,   # met1 enclosure of via1
+    "via.5a":     0.085,   # met1 enclosure of via1, one direction
+    "m2.1":       0.14,    # met2 width
+    "m2.2":       0.14,    # met2 spacing
+    "m2.4":       0.055,   # met2 enclosure of via1
+    "m2.5":       0.085,   # met2 enclosure of via1, one direction
+    "m2.6":       0.0676,  # met2 area (um2)
+    "npc.1":      0.27,    # npc width
+    "nsd.1":      0.38,    # nsdm and psdm width
+    "nsd.2":      0.38,    # nsdm and psdm spacing
+    "nsd.5a":     0.125,   # nsdm enclosure of diff, psdm of tap
+}
+
+
+def rule(name):
+    return RULES[name]
+
+
+# ----------------------------------------------------------------------------
+#  Devices
+# ----------------------------------------------------------------------------
+
+# Devices a description may use, with the kit's model names
+DEVICES = {
+    "nfet_01v8":    "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8":    "sky130_fd_pr__pfet_01v8",
+    "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
+    "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
+}
+
+# Devices the tiler can draw now
+DRAWN = {"nfet_01v8"}
+
+MOS_TERMINALS = ("d", "g", "s", "b")
+
+# Smallest sizes of nfet_01v8 in the kit's models, and of the tiler's unit,
+# whose gate stub needs met1 room between the source and drain stubs (um)
+MOS_MIN = {"w": 0.42, "l": 0.15}
+UNIT_MIN = {"w": 0.42, "l": 0.55}
+
+
+def on_grid(value):
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6

@@ -1,0 +1,61 @@
+# TODAS
+
+TODAS is a Python compiler of layout primitives for SKY130 1.8 V analog cells
+that share a supply with digital logic. A cell is described once in Python
+(cells/NAME.py). From that description TODAS writes a SPICE subcircuit with its
+own netlister, draws the GDS with its own device geometry on klayout.db, and
+writes a LEF abstract and an xschem symbol. The compiler is being proved on the
+logarithmic time-encoding neuron of *Design of pulsed neural models in CMOS*
+(Section 4), which is to be signed off over corners and mismatch.
+
+The first cell is `mirror_n_1to1`, an NMOS 1:1 current mirror of four reference
+and four output units (nfet_01v8, W 2 um, L 4 um) in a 2 by 4 common-centroid
+core with a dummy ring, inside a substrate-tap guard ring. Its datasheet is
+doc/mirror_n_1to1.rst.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up, from the repository's root:
+
+    make          # installs the pinned Python packages and builds every cell's views
+    make test     # runs the test suite
+
+`make` installs klayout and pytest at the versions pinned in requirements.txt
+into the Python that `python3` names, then writes build/gds, build/spice,
+build/lef and build/sym for every description under cells/. The SPICE, LEF and
+symbol views are committed under views/; after a change to a description or to
+the compiler, `make commit-views` copies the rebuilt views there.
+
+`make check` runs the project's own geometric checks (the common-centroid check
+and the substrate guard-ring check) on every built cell.
+
+## Sign-off
+
+    make signoff  # signoff run signoff/encoder.toml
+
+The project needs the `signoff` command, which is installed on the design
+machine and is not part of this repository. It judges DRC, LVS, extraction,
+LEF, the specification's rows, the committed views and the planted faults.
+Only a run whose last line is SIGNOFF PASS is signed off. A last line of
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
+which CI prints; nothing is signed off while that list holds a row.
+
+The specification's corners and limits are in signoff/encoder.limits.toml,
+a locked copy that is never edited here.
+
+## Tools
+
+The flow uses what the design machine provides: ngspice 45, Magic, Netgen,
+KLayout and xschem on PATH, and the SKY130 process kit sky130A under
+$PDK_ROOT. Python 3.11 runs the compiler.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| todas/ | the compiler: kit rules, descriptions, placement, tiler, writers and own checks |
+| cells/ | one description a cell |
+| views/ | committed SPICE, LEF and xschem views |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheets and the design review table |
+| tests/ | pytest cases; tests/cases/ own inputs, tests/faults/ planted patches |
