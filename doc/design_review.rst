@@ -54,16 +54,18 @@ the pending row of signoff/pending that holds it.
      - Any two group centroids of one array within half a pitch on each axis,
        measured with that axis's pitch, and only dummies on the outer ring.
      - tests/test_centroid.py (ABAB 2+2, AB 1+1, top and bottom split, 0.583
-       pitch fail; ringed ABBA and 0.5 pitch pass; ABBA without ring fails)
-       and the fault one_sided_mirror in `signoff run`
+       pitch, ABBA without ring, a missing dummy and a ring unit that is no
+       dummy fail; ringed ABBA and 0.5 pitch pass) and the fault
+       one_sided_mirror in `signoff run`
    * - O5
      - A flattened block has several rings, so a relaxed rule passes a block
        ring with a lost segment.
      - medium
      - Each cell's ring judged from its own shapes, enclosing its devices and
        subcell boxes, p-taps over dnwell left out.
-     - tests/test_rings.py (gap, bare side, device and subcell outside, wrong
-       net, contact gap of 1.01 um) and the fault dropped_tap_segment on the
+     - tests/test_rings.py (gap, bare side, corner-touching sides, a 20 nm
+       implant sliver, device and subcell outside, wrong net, contact gap of
+       1.01 um) and the fault dropped_tap_segment on the
        mirror's ring; on the encoder's ring pending
        todas:fault:dropped_tap_segment
    * - B3

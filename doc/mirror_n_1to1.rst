@@ -101,7 +101,32 @@ input voltage. At tt that is 0.31 V across 13.67 MOhm, or 22.7 nA at 1 uA,
 which is 2.27 % by hand against 2.32 % simulated. A designer who needs a
 smaller error must hold OUT near the input voltage (for example with a cascode).
 
-5 Open Items
+5 Crossings
+===========
+
+The same bench was run once outside CI at the crossings, with
+`signoff sim signoff/encoder.toml mirror_dc --corner ss --at temp=-40` and
+`signoff sim signoff/encoder.toml mirror_dc --corner ff --at temp=85 --at vdd=1.62`,
+on the extracted netlist. The mirror has no passive device, so the crossing of
+passives against transistors does not apply to it. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.8 V
+     - ff, 85 C, 1.62 V
+   * - gain error (%)
+     - 2.20
+     - 2.44
+   * - input voltage (V)
+     - 0.654
+     - 0.535
+   * - output resistance (MOhm)
+     - 11.35
+     - 15.51
+
+6 Open Items
 ============
 
 Mismatch of the mirror has not been simulated. The ACM sizing and the fitted

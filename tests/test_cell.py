@@ -117,3 +117,9 @@ def test_refused_description_writes_nothing(root, tmp_path):
     assert run.returncode == 2
     assert "group out.x" in run.stderr
     assert not out.exists()
+
+
+def test_group_outside_every_match():
+    cell = mirror()
+    cell.group("spare", UNIT, count=2, d="OUT", g="IN", s="VSS", b="VSS")
+    refused(cell, "group spare")

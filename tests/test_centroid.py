@@ -40,6 +40,7 @@ def test_array_without_its_dummy_ring_fails(tmp_path):
     assert not result.passed
     assert all("outer ring" in failure for failure in result.failures)
     assert len(result.failures) == 4
+    assert all("no dummy" in failure for failure in result.failures)
 
 
 def test_mirror_passes(mirror, mirror_gds):
@@ -100,3 +101,42 @@ def test_outer_ring_uses_least_and_greatest_coordinates(mirror, order):
     assert any("outer ring" in failure and "(10.000, 8.000)" in failure for failure in result.failures)
     assert not any("(5.000, 4.000)" in failure and "outer ring" in failure
                    for failure in result.failures)
+
+
+# ----------------------------------------------------------------------------
+#  The mirror with one unit changed
+# ----------------------------------------------------------------------------
+
+def mirror_judged(mirror, tmp_path, change):
+    from cases import mirrors
+    layout, top = tile.build(mirror)
+    change(mirrors, layout, top)
+    path = tmp_path / "changed.gds"
+    layout.write(str(path), tile.save_options())
+    return centroid.check(mirror, path)
+
+
+@pytest.mark.parametrize("where", [(1, 5), (0, 0)])
+def test_missing_dummy_beside_the_core_fails(mirror, tmp_path, where):
+    result = mirror_judged(mirror, tmp_path, lambda m, l, t: m.remove(mirror, l, t, where))
+    assert not result.passed
+    assert all("outer ring" in failure and "no dummy" in failure for failure in result.failures)
+
+
+@pytest.mark.parametrize("terminal, net", [("g", "IN"), ("d", "OUT")])
+def test_ring_unit_that_is_no_dummy_fails(mirror, tmp_path, terminal, net):
+    result = mirror_judged(mirror, tmp_path,
+                           lambda m, l, t: m.rewire(mirror, l, t, (2, 0), terminal, "VSS", net))
+    assert not result.passed
+    assert any("is not a dummy" in failure for failure in result.failures)
+
+
+def test_dummy_moved_50_nm_still_passes(mirror, tmp_path):
+    result = mirror_judged(mirror, tmp_path, lambda m, l, t: m.nudge(mirror, l, t, (0, 2), 50))
+    assert result.passed, result.report()
+
+
+def test_stray_unit_far_away_does_not_set_the_pitch(mirror, tmp_path):
+    result = mirror_judged(mirror, tmp_path, lambda m, l, t: m.stray_dummy(mirror, l, t))
+    assert result.passed, result.report()
+    assert "pitch 5.000 by 4.575 um" in result.notes

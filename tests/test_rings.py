@@ -17,8 +17,9 @@ def judged(root, tmp_path, flaw):
     return rings.check(cell, path)
 
 
-def test_clean_ring_passes(root, tmp_path):
-    result = judged(root, tmp_path, cases.clean)
+@pytest.mark.parametrize("change", [cases.clean, cases.label_on_met3, cases.empty_subcells])
+def test_good_rings_pass(root, tmp_path, change):
+    result = judged(root, tmp_path, change)
     assert result.passed, result.report()
 
 
@@ -28,6 +29,8 @@ def test_clean_ring_passes(root, tmp_path):
     (cases.device_outside, "outside the ring"),
     (cases.gate_outside, "outside the ring"),
     (cases.wrong_net, "not on VSS"),
+    (cases.corner_touch, "2 pieces"),
+    (cases.psdm_sliver, "narrower than 0.15 um"),
 ])
 def test_flawed_rings_fail(root, tmp_path, flaw, words):
     result = judged(root, tmp_path, flaw)

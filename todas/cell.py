@@ -115,6 +115,11 @@ class Cell:
         self._check_nets()
         for index, match in enumerate(self.matches):
             self._check_match(index, match)
+        placed = [name for match in self.matches for name in match.groups]
+        for name in self.groups:
+            if placed.count(name) != 1:
+                self.fail(f"group {name}", f"is in {placed.count(name)} matches; the tiler draws "
+                                           "every group in exactly one matched array")
         return self
 
     def fail(self, field_name, message):

@@ -123,7 +123,7 @@ RING_WIDTH = 0.41
 RING_CLEARANCE = 0.40
 
 
-def guard_ring(layout, top, inner, net):
+def guard_ring(layout, top, inner):
     """A closed p-tap loop round a box, contacted all round, strapped on li1 and met1.
 
     inner is the box the ring must clear. Returns the ring's outer box, the

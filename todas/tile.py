@@ -25,7 +25,7 @@ def build(cell):
 
     pins = {}
     if cell.isolation.guard_ring:
-        outer, ring_pins, ring_x = primitives.guard_ring(layout, top, array.box, cell.isolation.supply)
+        outer, ring_pins, ring_x = primitives.guard_ring(layout, top, array.box)
         pins[cell.isolation.supply] = ring_pins
         for x, y in array.ties.get(cell.isolation.supply, []):
             side = ring_x[0] if x < (array.box[0] + array.box[2]) / 2 else ring_x[1]

@@ -99,3 +99,60 @@ def contact_gap(gap_um):
         licon.insert(region)
         return layout, top
     return draw
+
+
+def _hole_box(layout, top):
+    ring = kdb.Region(_own(layout, top, "tap")).merged()
+    outer = ring.bbox()
+    width = round(0.41 / layout.dbu)
+    return outer, outer.enlarged(-width, -width)
+
+
+def corner_touch(layout, top):
+    """Two corner squares cut away, so the sides meet at a point only."""
+    outer, inner = _hole_box(layout, top)
+    cut = kdb.Region(kdb.Box(outer.left, inner.top, inner.left, outer.top))
+    cut += kdb.Region(kdb.Box(inner.right, outer.bottom, outer.right, inner.bottom))
+    tap = _own(layout, top, "tap")
+    region = kdb.Region(tap) - cut
+    tap.clear()
+    tap.insert(region)
+    return layout, top
+
+
+def psdm_sliver(layout, top):
+    """The right side's implant cut down to a 20 nm strip."""
+    outer, inner = _hole_box(layout, top)
+    side = kdb.Box(inner.right - 300, inner.bottom + 300, outer.right + 1000, inner.top - 300)
+    psdm = _own(layout, top, "psdm")
+    region = kdb.Region(psdm) - kdb.Region(side)
+    centre = (inner.right + outer.right) // 2
+    region.insert(kdb.Box(centre - 10, side.bottom - 10, centre + 10, side.top + 10))
+    psdm.clear()
+    psdm.insert(region)
+    return layout, top
+
+
+def label_on_met3(layout, top):
+    """The supply label moved to a met3 pad strapped down to the ring."""
+    labels = _own(layout, top, "met1.lbl")
+    where = next(shape for shape in labels.each() if shape.text_string == "VSS").text.trans
+    labels.clear()
+    x, y = where.disp.x, where.disp.y
+    for name, half in (("via1", 75), ("via2", 100)):
+        _own(layout, top, name).insert(kdb.Box(x - half, y - half, x + half, y + half))
+    for name in ("met2", "met3"):
+        _own(layout, top, name).insert(kdb.Box(x - 300, y - 180, x + 300, y + 180))
+    _own(layout, top, "met3.lbl").insert(kdb.Text("VSS", where))
+    return layout, top
+
+
+def empty_subcells(layout, top):
+    """An empty cell and a text-only cell placed in the hole."""
+    _, inner = _hole_box(layout, top)
+    empty = layout.create_cell("empty")
+    note = layout.create_cell("note")
+    note.shapes(layout.layer(*kit.LAYERS["met1.lbl"])).insert(kdb.Text("note", kdb.Trans()))
+    for holder in (empty, note):
+        top.insert(kdb.CellInstArray(holder.cell_index(), kdb.Trans(inner.center())))
+    return layout, top

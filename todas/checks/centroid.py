@@ -84,17 +84,17 @@ def judge(cell, match, found, result):
         return
 
     active = [device for group in members.values() for device in group]
-    pitch_x = pitch([device.x for device in active + dummies])
-    pitch_y = pitch([device.y for device in active + dummies])
+    pitch_x = pitch([device.x for device in active])
+    pitch_y = pitch([device.y for device in active])
 
-    # the array: its groups and every dummy within a pitch and a half of them
-    x0, x1 = min(d.x for d in active), max(d.x for d in active)
-    y0, y1 = min(d.y for d in active), max(d.y for d in active)
-    reach_x = 1.5 * pitch_x if pitch_x else SAME
-    reach_y = 1.5 * pitch_y if pitch_y else SAME
-    near = [d for d in dummies
-            if x0 - reach_x <= d.x <= x1 + reach_x and y0 - reach_y <= d.y <= y1 + reach_y]
-    array = active + near
+    # a core of one row or one column takes that axis's pitch from the dummies
+    # beside it; dummies elsewhere in the cell never set the pitch
+    if pitch_y is None and pitch_x:
+        pitch_y = nearest_line([d.y for d in dummies if near_span(d.x, active, "x", pitch_x)],
+                               active[0].y)
+    if pitch_x is None and pitch_y:
+        pitch_x = nearest_line([d.x for d in dummies if near_span(d.y, active, "y", pitch_y)],
+                               active[0].x)
 
     centroids = {name: centroid(group) for name, group in members.items()}
     for name, (x, y) in sorted(centroids.items()):
@@ -106,14 +106,52 @@ def judge(cell, match, found, result):
         result.fail(f"centroids of {a} and {b} are {dx:.3f} pitch apart in x and "
                     f"{dy:.3f} in y; the limit is 0.5 pitch")
 
-    # the outer ring of the array holds dummies only
-    xs, ys = distinct(d.x for d in array), distinct(d.y for d in array)
-    edge = [d for d in active
-            if min(abs(d.x - xs[0]), abs(d.x - xs[-1]), abs(d.y - ys[0]), abs(d.y - ys[-1])) <= SAME]
-    for device in edge:
+    # every neighbour position of an active unit, diagonals included, holds
+    # an active unit or a dummy; an active unit without one is on the outer ring
+    strangers = set()
+    for device in active:
+        missing = None
+        for step_x in (-1, 0, 1):
+            for step_y in (-1, 0, 1):
+                if (step_x, step_y) == (0, 0):
+                    continue
+                if (step_x and not pitch_x) or (step_y and not pitch_y):
+                    missing = missing or "no dummy row or column beside it"
+                    continue
+                x = device.x + step_x * (pitch_x or 0)
+                y = device.y + step_y * (pitch_y or 0)
+                if occupants(active, x, y, pitch_x, pitch_y):
+                    continue
+                if occupants(dummies, x, y, pitch_x, pitch_y):
+                    continue
+                found_others = occupants(others, x, y, pitch_x, pitch_y)
+                strangers.update(found_others)
+                if not found_others:
+                    missing = missing or f"no dummy at ({x:.3f}, {y:.3f}) um"
+        if missing:
+            result.fail(f"device {device.d}/{device.g}/{device.s} at ({device.x:.3f}, "
+                        f"{device.y:.3f}) um sits on the outer ring of the array: {missing}")
+    for device in sorted(strangers, key=lambda d: (d.y, d.x)):
         result.fail(f"device {device.d}/{device.g}/{device.s} at ({device.x:.3f}, {device.y:.3f}) um "
-                    f"sits on the outer ring of the array")
-    return others
+                    f"sits in the dummy ring but is not a dummy")
+    return [device for device in others if device not in strangers]
+
+
+def occupants(devices, x, y, pitch_x, pitch_y):
+    """Devices within a quarter pitch of a grid position."""
+    reach_x = 0.25 * pitch_x if pitch_x else SAME
+    reach_y = 0.25 * pitch_y if pitch_y else SAME
+    return [d for d in devices if abs(d.x - x) <= reach_x and abs(d.y - y) <= reach_y]
+
+
+def near_span(value, active, axis, step):
+    values = [getattr(device, axis) for device in active]
+    return min(values) - 1.5 * step <= value <= max(values) + 1.5 * step
+
+
+def nearest_line(values, origin):
+    gaps = [abs(value - origin) for value in values if abs(value - origin) > SAME]
+    return min(gaps) if gaps else None
 
 
 def check(cell, gds_path):

@@ -7,8 +7,13 @@ import klayout.db as kdb
 from todas import kit
 from todas.checks import Result, read_layout, layer_index
 
-# longest stretch of ring allowed between two contacts, edge to edge (um)
+# longest stretch of ring allowed between two contacts, edge to edge in a
+# straight line (um)
 MAX_CONTACT_GAP = 1.0
+
+STACK = ["tap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3",
+         "via3", "met4", "via4", "met5"]
+LABELLED = ["li1", "met1", "met2", "met3", "met4"]
 
 
 def own(layout, cell, name):
@@ -20,20 +25,17 @@ def ring_net(layout, cell, tap, point):
     flat = kdb.Layout()
     flat.dbu = layout.dbu
     copy = flat.create_cell(cell.name)
-    for name in ("tap", "licon", "li1", "mcon", "met1", "via1", "met2",
-                 "li1.lbl", "met1.lbl", "met2.lbl"):
+    for name in STACK + [f"{metal}.lbl" for metal in LABELLED]:
         target = flat.layer(*kit.LAYERS[name])
         copy.shapes(target).insert(cell.shapes(layer_index(layout, name)))
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, copy, []))
     l2n.threads = 1
-    regions = {name: l2n.make_polygon_layer(flat.layer(*kit.LAYERS[name]), name)
-               for name in ("tap", "licon", "li1", "mcon", "met1", "via1", "met2")}
-    order = ["tap", "licon", "li1", "mcon", "met1", "via1", "met2"]
-    for name in order:
+    regions = {name: l2n.make_polygon_layer(flat.layer(*kit.LAYERS[name]), name) for name in STACK}
+    for name in STACK:
         l2n.connect(regions[name])
-    for lower, upper in zip(order, order[1:]):
+    for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(regions[lower], regions[upper])
-    for name in ("li1", "met1", "met2"):
+    for name in LABELLED:
         text = l2n.make_text_layer(flat.layer(*kit.LAYERS[f"{name}.lbl"]), f"{name}.lbl")
         l2n.connect(regions[name], text)
     l2n.extract_netlist()
@@ -53,7 +55,17 @@ def check(cell, gds_path):
 
     # p-taps of the cell's own shapes, outside any deep n-well
     ptap = (own(layout, top, "tap") & own(layout, top, "psdm")) - own(layout, top, "dnwell")
-    pieces = list(ptap.merged().each())
+
+    # shapes that touch only at a corner are not joined
+    ptap = ptap.merged(True, 0)
+    narrow = ptap.width_check(round(kit.rule("difftap.1") / dbu))
+    for edge_pair in narrow.each():
+        box = edge_pair.bbox()
+        result.fail(f"p-tap ring narrower than {kit.rule('difftap.1')} um at "
+                    f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um")
+    if narrow.count():
+        return result
+    pieces = list(ptap.each())
     if not pieces:
         result.fail("no p-tap ring in the cell's own shapes")
         return result
@@ -66,8 +78,12 @@ def check(cell, gds_path):
     ring = pieces[0]
     if ring.holes() != 1:
         box = ring.bbox()
-        result.fail(f"the p-tap ring at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um is open: "
-                    f"it has {ring.holes()} holes, not one")
+        where = f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
+        if ring.holes() == 0:
+            result.fail(f"the p-tap ring at {where} is open: it encloses nothing")
+        else:
+            result.fail(f"the p-tap ring at {where} has {ring.holes()} holes; one closed loop "
+                        f"is required")
         return result
     hole = kdb.Polygon(list(ring.each_point_hole(0)))
     inside = kdb.Region(hole)
@@ -81,9 +97,17 @@ def check(cell, gds_path):
                         f"is outside the ring")
     for instance in top.each_inst():
         box = instance.bbox()
-        if not kdb.Region(box).inside(inside).count():
-            result.fail(f"subcell {instance.cell.name} at ({box.left * dbu:.3f}, "
-                        f"{box.bottom * dbu:.3f}) um is outside the ring")
+
+        # an empty subcell has no box, a text-only one a point
+        if box.empty():
+            continue
+        if box.area() == 0:
+            if hole.inside(box.center()):
+                continue
+        elif kdb.Region(box).inside(inside).count():
+            continue
+        result.fail(f"subcell {instance.cell.name} at ({box.left * dbu:.3f}, "
+                    f"{box.bottom * dbu:.3f}) um is outside the ring")
 
     # contacts along the whole loop: an uncontacted stretch that spans the
     # ring from its hole to its hull is a gap
