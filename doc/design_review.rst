@@ -5,9 +5,9 @@ Design Review of the Encoder
 1 Findings
 ==========
 
-The plan of the log encoder was reviewed before design work, once by three
-reviewers and once more after the circuit changed to a comparison across
-matched resistors. A second review of the plan added three cases. Every
+The plan of the log encoder went through a design review before design work,
+first by three reviewers and again after the circuit changed to a comparison
+across matched resistors. A second review of the plan added three cases. Every
 finding is listed below with its failing case, its severity, the fix and the
 test or run that covers it. Where that test does not exist yet, the row names
 the pending row of signoff/pending that holds it.

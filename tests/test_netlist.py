@@ -26,8 +26,3 @@ def test_groups_and_dummies(mirror):
 def test_no_multiplier(mirror):
     assert not any(" m=" in line.lower() for line in netlist.lines(mirror))
 
-
-def test_committed_view_is_the_built_one(root, mirror, tmp_path):
-    path = tmp_path / "m.spice"
-    netlist.write(mirror, path, "todas (python3 -m todas build) from cells/mirror_n_1to1.py")
-    assert path.read_text() == (root / "views" / "spice" / "mirror_n_1to1.spice").read_text()

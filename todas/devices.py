@@ -98,7 +98,7 @@ def draw_nfet_unit(layout, name, mos, tracks):
     x_gate1 = snap(x_gate0 + l)
     x_diff1 = snap(x_gate1 + sd)
 
-    poly_margin = 0.105
+    poly_margin = rule("poly.2") / 2
     y_poly0 = poly_margin
     y_diff0 = snap(y_poly0 + rule("poly.8"))
     y_diff1 = snap(y_diff0 + w)

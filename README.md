@@ -27,7 +27,8 @@ symbol views are committed under views/; after a change to a description or to
 the compiler, `make commit-views` copies the rebuilt views there.
 
 `make check` runs the project's own geometric checks (the common-centroid check
-and the substrate guard-ring check) on every built cell.
+and the substrate guard-ring check) on every built cell. Their rules are given
+in doc/checks.rst.
 
 ## Sign-off
 
