@@ -85,39 +85,36 @@ def test_zero_count():
     refused(cell, "group out.count")
 
 
-def test_odd_count_in_common_centroid_is_refused_when_placed(root, tmp_path):
-    bad = tmp_path / "odd.py"
-    bad.write_text(
-        "from todas.cell import Cell, Mos\n"
-        "U = Mos('nfet_01v8', w=2.0, l=4.0)\n"
-        "CELL = Cell('odd', pins=['IN', 'OUT', 'VSS'])\n"
-        "CELL.group('ref', U, count=3, d='IN', g='IN', s='VSS', b='VSS')\n"
-        "CELL.group('out', U, count=4, d='OUT', g='IN', s='VSS', b='VSS')\n"
-        "CELL.match(['ref', 'out'])\n")
-    out = tmp_path / "build"
-    run = subprocess.run([sys.executable, "-m", "todas", "build", str(bad), "--out", str(out)],
-                         cwd=root, capture_output=True, text=True)
-    assert run.returncode == 2
-    assert "group ref.count" in run.stderr
-    assert not out.exists()
-
-
-def test_refused_description_writes_nothing(root, tmp_path):
+def build_refused(root, tmp_path, groups):
+    """Run the build on a description file; return its error text and output folder."""
     bad = tmp_path / "bad.py"
     bad.write_text(
         "from todas.cell import Cell, Mos\n"
         "U = Mos('nfet_01v8', w=2.0, l=4.0)\n"
         "CELL = Cell('bad', pins=['IN', 'OUT', 'VSS'])\n"
-        "CELL.group('ref', U, count=4, d='IN', g='IN', s='VSS', b='VSS')\n"
-        "CELL.group('out', U, count=4, d='OUT', g='IN', s='VSS', b='VSS', x='IN')\n"
-        "CELL.match(['ref', 'out'])\n")
+        + "".join(f"CELL.group({group})\n" for group in groups)
+        + "CELL.match(['ref', 'out'])\n")
     out = tmp_path / "build"
     run = subprocess.run([sys.executable, "-m", "todas", "build", str(bad), "--out", str(out)],
                          cwd=root, capture_output=True, text=True)
     assert run.returncode == 2
-    assert "group out.x" in run.stderr
+    return run.stderr, out
+
+
+def test_odd_count_in_common_centroid_is_refused_when_placed(root, tmp_path):
+    error, out = build_refused(root, tmp_path, [
+        "'ref', U, count=3, d='IN', g='IN', s='VSS', b='VSS'",
+        "'out', U, count=4, d='OUT', g='IN', s='VSS', b='VSS'"])
+    assert "group ref.count" in error
     assert not out.exists()
 
+
+def test_refused_description_writes_nothing(root, tmp_path):
+    error, out = build_refused(root, tmp_path, [
+        "'ref', U, count=4, d='IN', g='IN', s='VSS', b='VSS'",
+        "'out', U, count=4, d='OUT', g='IN', s='VSS', b='VSS', x='IN'"])
+    assert "group out.x" in error
+    assert not out.exists()
 
 def test_group_outside_every_match():
     cell = mirror()
