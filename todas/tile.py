@@ -6,7 +6,6 @@ import klayout.db as kdb
 
 from todas import primitives
 from todas.devices import DBU, box, layer, rect, via1
-from todas.kit import rule
 
 
 def build(cell):

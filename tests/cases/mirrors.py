@@ -37,7 +37,7 @@ def _vias(layout, top):
 
 def remove(cell, layout, top, where):
     """One unit and its vias taken out."""
-    unit, instance = unit_of(cell), grid(top)[where]
+    instance = grid(top)[where]
     vias = _vias(layout, top)
     for shape in list(vias.each()):
         if instance.bbox().contains(shape.box.center()):

@@ -59,7 +59,3 @@ def read_layout(path, cell_name):
 def layer_index(layout, name):
     number, datatype = kit.LAYERS[name]
     return layout.layer(number, datatype)
-
-
-def um(value, layout):
-    return value * layout.dbu
