@@ -36,6 +36,7 @@ LAYERS = {
     "met4.pin": (71, 16),
     "via4":    (71, 44),
     "met5":    (72, 20),
+    "met5.lbl": (72, 5),
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
     "npc":     (95, 20),
@@ -47,6 +48,10 @@ LAYERS = {
 
 # Routing layers in LEF naming, bottom up
 METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+
+# Conductors from contact to top metal, each touching the next
+STACK = ["licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3",
+         "via3", "met4", "via4", "met5"]
 
 # ----------------------------------------------------------------------------
 #  Periphery rules (um), each under its rule name in the kit's rule manual

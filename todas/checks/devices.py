@@ -20,15 +20,10 @@ class Device:
     s: str
 
 
-CONDUCTORS = [("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via1"),
-              ("via1", "met2"), ("met2", "via2"), ("via2", "met3")]
-LABELS = ["li1", "met1", "met2", "met3"]
-
-
 def extract(layout, cell):
     """Every MOS gate of the flattened cell with its drain, gate and source nets.
 
-    Nets take their names from text labels on li1 to met3; an unlabelled net
+    Nets take their names from text labels on li1 to met5; an unlabelled net
     keeps KLayout's '$n' name.
     """
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
@@ -38,10 +33,9 @@ def extract(layout, cell):
         return l2n.make_polygon_layer(layout.layer(*kit.LAYERS[name]), name)
 
     diff, poly, nsdm, psdm = (polygons(name) for name in ("diff", "poly", "nsdm", "psdm"))
-    metals = {name: polygons(name) for name in ("licon", "li1", "mcon", "met1", "via1",
-                                                "met2", "via2", "met3")}
+    metals = {name: polygons(name) for name in kit.STACK}
     texts = {name: l2n.make_text_layer(layout.layer(*kit.LAYERS[f"{name}.lbl"]), f"{name}.lbl")
-             for name in LABELS}
+             for name in kit.METALS}
 
     gates, terminals = {}, {}
     for kind, implant in (("NMOS", nsdm), ("PMOS", psdm)):
@@ -57,7 +51,7 @@ def extract(layout, cell):
     for region in terminals.values():
         l2n.connect(region, metals["licon"])
     l2n.connect(poly, metals["licon"])
-    for lower, upper in CONDUCTORS:
+    for lower, upper in zip(kit.STACK, kit.STACK[1:]):
         l2n.connect(metals[lower], metals[upper])
     for name, text in texts.items():
         l2n.connect(metals[name], text)
@@ -68,13 +62,13 @@ def extract(layout, cell):
     circuit = netlist.circuit_by_name(cell.name)
     dbu = layout.dbu
 
-    gate_polygons = {}
-    for kind, region in gates.items():
-        flat = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"])))
-        flat &= kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"])))
-        flat &= kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[
-            "nsdm" if kind == "NMOS" else "psdm"])))
-        gate_polygons[kind] = list(flat.merged().each())
+    # gate shapes of the flat layout, to weigh each device by its own area
+    def flat(name):
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
+
+    channels = flat("diff") & flat("poly")
+    gate_polygons = {kind: list((channels & flat(implant)).merged().each())
+                     for kind, implant in (("NMOS", "nsdm"), ("PMOS", "psdm"))}
 
     found = []
     for device in circuit.each_device() if circuit else []:

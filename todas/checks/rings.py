@@ -11,21 +11,19 @@ from todas.checks import Result, read_layout, layer_index
 # straight line (um)
 MAX_CONTACT_GAP = 1.0
 
-STACK = ["tap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3",
-         "via3", "met4", "via4", "met5"]
-LABELLED = ["li1", "met1", "met2", "met3", "met4"]
+STACK = ["tap"] + kit.STACK
 
 
 def own(layout, cell, name):
     return kdb.Region(cell.shapes(layer_index(layout, name)))
 
 
-def ring_net(layout, cell, tap, point):
+def ring_net(layout, cell, point):
     """Name of the net that the ring's tap reaches through the cell's own shapes."""
     flat = kdb.Layout()
     flat.dbu = layout.dbu
     copy = flat.create_cell(cell.name)
-    for name in STACK + [f"{metal}.lbl" for metal in LABELLED]:
+    for name in STACK + [f"{metal}.lbl" for metal in kit.METALS]:
         target = flat.layer(*kit.LAYERS[name])
         copy.shapes(target).insert(cell.shapes(layer_index(layout, name)))
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, copy, []))
@@ -35,7 +33,7 @@ def ring_net(layout, cell, tap, point):
         l2n.connect(regions[name])
     for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(regions[lower], regions[upper])
-    for name in LABELLED:
+    for name in kit.METALS:
         text = l2n.make_text_layer(flat.layer(*kit.LAYERS[f"{name}.lbl"]), f"{name}.lbl")
         l2n.connect(regions[name], text)
     l2n.extract_netlist()
@@ -126,7 +124,7 @@ def check(cell, gds_path):
 
     # the ring is on the supply
     first = kdb.Point(*_inner_point(ring))
-    name = ring_net(layout, top, ring, first)
+    name = ring_net(layout, top, first)
     if name != supply:
         result.fail(f"the ring is on net {name or 'without a name'}, not on {supply}")
     return result
