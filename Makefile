@@ -17,12 +17,16 @@ all: setup views
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
+# the build tries every cell and fails at the end if it refused one
 views:
 	$(PYTHON) -m todas build $(addprefix cells/,$(addsuffix .py,$(CELLS)))
 
-# own geometric checks on every cell
-check: views
-	@status=0; for cell in $(CELLS); do \
+# own geometric checks on every cell. The old GDS files go first, so that
+# a cell the build refuses fails its checks instead of passing on stale views.
+check:
+	@status=0; rm -f $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))); \
+	$(MAKE) --no-print-directory views || status=1; \
+	for cell in $(CELLS); do \
 	  $(PYTHON) -m todas.checks all cells/$$cell.py build/gds/$$cell.gds || status=1; \
 	done; exit $$status
 

@@ -92,8 +92,8 @@ the pending row of signoff/pending that holds it.
      - high
      - A delay only between a CLK edge and the next, no figure for a missing
        edge.
-     - pending encoder:spec:* (the delays.py case with a missing edge comes
-       with the transfer bench)
+     - pending encoder:spec:* (a case of the delay parser with a missing
+       edge comes with the transfer bench)
    * - B5
      - Four full passes would simulate about 1,100 periods.
      - low
@@ -210,8 +210,8 @@ below in the same form.
      - medium
      - Tables generated from the sign-off run with its command and commit;
        the bench holds OUT at VDD/2.
-     - doc/mirror_n_1to1_tables.py, tests/test_datasheet_tables.py and
-       `make mirror-datasheet`
+     - doc/datasheet_tables.py, tests/test_datasheet_tables.py and
+       `make datasheets`
    * - F5
      - W 2 um L 4 um units at 1 uA run near g_m/I_D 19 per volt, and the
        mirror's sigma(dI/I) was about 2 %.
@@ -248,7 +248,81 @@ below in the same form.
        must be judged with the coefficient of the model card.
      - crossings of doc/timing_core.rst and pending todas:case:xhigh_tempco
 
-3 Limits
+3 Findings of the Second Review
+===============================
+
+The second review drew 80 layouts at random over the own checks, ran 14
+fixed cases and tried the compiler from the README alone with four new cells.
+The checks agreed on every centroid case of the draw. Its findings are listed
+below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A res_xhigh_po segment of R_T moved outside the guard ring passed the
+       ring check, which judged MOS gates only.
+     - high
+     - The hole must hold every MOS gate, resistor body and MiM plate of
+       the flattened hierarchy.
+     - tests/test_review_checks.py (segment, plate and nfet gate outside
+       fail; a device on the hole edge passes and one just past fails)
+   * - S2
+     - A p-tap of the top cell inside an n-well drawn in a subcell counted
+       as substrate tap, so the ring read as two pieces.
+     - medium
+     - The nwell and dnwell of the whole hierarchy are taken away from the
+       top cell's p-tap.
+     - tests/test_review_checks.py (well in a subcell, nwell and dnwell)
+   * - S3
+     - A label on the middle head of a resistor chain emptied its group.
+     - medium
+     - The chain walk passes labelled internal nets and stops at a cell
+       pin, a supply or another group's end net.
+     - tests/test_review_checks.py (labelled tap passes, a chain that
+       reaches another pin is refused)
+   * - S4
+     - doc/checks.rst disagreed with the code on the passive arrays, the
+       label layers, the failure line and the N/A paragraph.
+     - low
+     - The document was rewritten against the code; a label on met4 names
+       its net.
+     - tests/test_review_checks.py (labels on met4) and
+       tests/test_doc_names.py
+   * - S5
+     - One bad description stopped the build of every cell after it.
+     - medium
+     - Every file is tried, each bad one gets its line, and the command
+       exits non-zero at the end; make check removes old GDS first.
+     - tests/test_build_command.py (bad file first and last, make check
+       with a refused cell)
+   * - S6
+     - A binary or empty file gave no useful refusal, and a cell named
+       apart from its file was accepted.
+     - low
+     - Each is refused with what a description must define; the cell must
+       be named as its file.
+     - tests/test_build_command.py
+   * - S7
+     - No reference for writing a description.
+     - medium
+     - doc/description.rst with one example for each device and pattern;
+       Cell.group, Cell.match and Cell.row carry docstrings.
+     - tests/test_description_doc.py (every example builds and passes the
+       checks)
+   * - S8
+     - The documents named a make target and a script that do not exist.
+     - low
+     - The names were corrected.
+     - tests/test_doc_names.py (every target and path a document names)
+
+4 Limits
 ========
 
 No limit of the specification was eased in either review or in the second

@@ -133,7 +133,7 @@ mismatch grows as 0.245/W on top of the Pelgrom term.
 ===========
 
 The same bench was run once outside CI at the crossings, on the extracted
-netlist, by `make mirror-datasheet`. With OUT at VDD/2 the supply now sets the
+netlist, by `make datasheets`. With OUT at VDD/2 the supply now sets the
 output voltage, so the low-supply crossing moves the gain error. The mirror
 has no passive device, so the crossing of passives against transistors does
 not apply to it. The mismatch row of each crossing is sampled at that corner.

@@ -139,7 +139,7 @@ def test_command_line_builds_and_checks_the_pair(root, tmp_path):
     source = root / "tests" / "cases" / "resistors.py"
     subprocess.run([sys.executable, "-m", "todas", "build", str(source), "--out", str(tmp_path)],
                    cwd=root, check=True, capture_output=True)
-    gds = tmp_path / "gds" / "res_timing_pair.gds"
+    gds = tmp_path / "gds" / "resistors.gds"
     run = subprocess.run([sys.executable, "-m", "todas.checks", "all", str(source), str(gds)],
                          cwd=root, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout
@@ -272,6 +272,34 @@ def test_forked_internal_net_assigns_nothing():
              Segment(1.0, 0.0, 1.0, "PB", "$1"), Segment(2.0, 0.0, 1.0, "$1", "VSS")]
     members, _ = assign(cell, cell.matches[0], found)
     assert members == {"a": [], "b": []}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chain_passes_through_a_labelled_tap(order):
+    cell = cases.pair("tapped", cases.ABBA_RINGED)
+    found = [Segment(0.0, 0.0, 1.0, "PA", "A_MID"), Segment(3.0, 0.0, 1.0, "A_MID", "NA"),
+             Segment(1.0, 0.0, 1.0, "PB", "$2"), Segment(2.0, 0.0, 1.0, "$2", "VSS")][::order]
+    members, _ = assign(cell, cell.matches[0], found)
+    assert sorted(s.x for s in members["a"]) == [0.0, 3.0]
+    assert sorted(s.x for s in members["b"]) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pin", ["PB", "VSS"])
+def test_chain_through_another_pin_assigns_nothing(order, pin):
+    cell = cases.pair("through", cases.ABBA_RINGED)
+    found = [Segment(0.0, 0.0, 1.0, "PA", pin), Segment(3.0, 0.0, 1.0, pin, "NA"),
+             Segment(1.0, 0.0, 1.0, "PB", "$2"), Segment(2.0, 0.0, 1.0, "$2", "VSS")][::order]
+    members, _ = assign(cell, cell.matches[0], found)
+    assert members["a"] == []
+
+
+def test_chain_through_the_end_of_a_group_of_no_pin_assigns_nothing():
+    cell = cases.pair("inner", cases.ABBA_RINGED)
+    cell.groups["b"].nets.update(p="X")
+    found = [Segment(0.0, 0.0, 1.0, "PA", "X"), Segment(3.0, 0.0, 1.0, "X", "NA")]
+    members, _ = assign(cell, cell.matches[0], found)
+    assert members["a"] == []
 
 
 def test_groups_on_the_same_two_nets_cannot_be_told_apart():

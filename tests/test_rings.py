@@ -27,7 +27,7 @@ def test_good_rings_pass(root, tmp_path, change):
     (cases.gap, "is open"),
     (cases.left_side_bare, "ring without contacts"),
     (cases.device_outside, "outside the ring"),
-    (cases.gate_outside, "outside the ring"),
+    (cases.gate_outside, "MOS gate at"),
     (cases.wrong_net, "not on VSS"),
     (cases.corner_touch, "2 pieces"),
     (cases.psdm_sliver, "narrower than 0.15 um"),

@@ -412,9 +412,11 @@ def test_ring_check_fails_a_flawed_cell_of_rows(tmp_path, flaw, words):
     assert any(words in failure for failure in result.failures), result.report()
 
 
-def test_all_checks_skip_the_centroid_of_a_cell_of_rows(root, mixed, capsys):
+def test_all_checks_skip_the_centroid_of_a_cell_of_rows(root, mixed, capsys, tmp_path):
     _, path, _, _ = mixed
-    description = root / "tests" / "cases" / "rows.py"
+    # a description is named after its cell, so the case file is copied under that name
+    description = tmp_path / "rows_mixed.py"
+    description.write_text((root / "tests" / "cases" / "rows.py").read_text())
     assert command.main(["all", str(description), str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "N/A  centroid rows_mixed: the cell holds no matched array, nothing to judge"

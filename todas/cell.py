@@ -3,6 +3,7 @@
 # ============================================================================
 
 import pathlib
+import re
 from dataclasses import dataclass, field
 
 from todas import kit
@@ -14,6 +15,7 @@ class DescriptionError(ValueError):
     def __init__(self, cell, field_name, message):
         self.cell = cell
         self.field = field_name
+        self.message = message
         super().__init__(f"{cell}: {field_name}: {message}")
 
 
@@ -135,7 +137,10 @@ class Match:
 
 
 PATTERNS = ("common_centroid", "interdigitated", "explicit")
-DUMMIES = ("ring",)
+DUMMIES  = ("ring",)
+
+# cell and group names end up in GDS, SPICE, LEF and file names
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 # ----------------------------------------------------------------------------
@@ -153,17 +158,91 @@ class Cell:
     source: str = ""
 
     def group(self, name, unit, count, **nets):
+        """Add a group of count identical units and return it.
+
+        name is a letter followed by letters, digits or underscores, and is
+        unique in the cell. A second group of one name is refused at once,
+        every other problem when the cell is validated.
+
+        unit is one of
+            Mos("nfet_01v8" or "pfet_01v8", w, l)   units in parallel
+            Res("res_xhigh_po", w, l)               segments in series
+            Cap("cap_mim_m3_1", w, l)               units in parallel
+        with w and l in um on the 5 nm grid. A Mos unit needs w of 0.42 um
+        or more and l of 0.55 um or more (the tiler's unit, above the kit's
+        0.15 um). A Res segment takes a modelled width (0.35, 0.69, 1.41, 2.85
+        or 5.73 um) and l of 0.5 um or more. A Cap unit has sides from 1 to
+        30 um, the longer at most 20 times the shorter (capm.6).
+
+        count is a whole number of one or more.
+
+        nets give every terminal of the unit its net, and name no other
+        terminal: d, g, s and b for Mos, p and n for Res, top and bottom for
+        Cap. An nfet body must be on the substrate pin (isolation.supply),
+        and a pfet group must have its well net in isolation.wells, with its
+        body on that net. The two ends of a passive group must be on
+        different nets, and a passive group has no entry in isolation.wells.
+        Every pin must be reached by a terminal, except the substrate pin,
+        and a net that is no pin needs two terminals or more. Every group is
+        placed by exactly one match or row.
+        """
         if name in self.groups:
             raise DescriptionError(self.name, f"group {name}", "defined twice")
         self.groups[name] = Group(name, unit, count, dict(nets))
         return self.groups[name]
 
     def match(self, groups, pattern="common_centroid", dummies="ring", rows=None, legend=None):
+        """Place groups in one matched array with its dummy ring and return it.
+
+        groups lists the group names of the array, two or more, all of one
+        unit (equal device, w and l) and of one n-well net. A single Cap
+        group is also a match, so that it gets its dummy ring.
+
+        pattern is one of
+            common_centroid   the tiler searches a grid in which the
+                              centroids of all groups lie within half a
+                              pitch of each other on both axes; two
+                              resistor groups of one even count go in
+                              ABBA columns instead
+            interdigitated    ABBA fingers, in rows of up to 16; takes two
+                              groups of one even count
+            explicit          the grid is drawn as rows gives it; the ring
+                              then belongs in rows too
+
+        dummies is "ring", a ring of dummy units around the array.
+
+        rows (explicit only) lists the rows of the grid from the top, each a
+        string or list of legend symbols, all of one length. Each group must
+        appear exactly count times. Rows with any other pattern are refused.
+
+        legend maps symbols to groups of this match, or to None for a
+        dummy, for example {"A": "ref", "B": "out", "D": None}. The explicit
+        pattern needs one. With any pattern, a one-character symbol of a
+        group is the letter of that group in the map printed by the build.
+
+        A cell holds one matched array, or a resistor array with a capacitor
+        array drawn over it. Some refusals come only when the cell is built.
+        Two groups or more of one unit each cannot be held within half a
+        pitch. A capacitor array needs two rows or more. An inner row of it
+        joins at most two top-plate nets and two bottom-plate nets (the
+        dummies' rail counts), an outer row one of each. A capacitor array
+        drawn over a resistor array needs every bottom plate on the
+        substrate pin.
+        """
         self.matches.append(Match(list(groups), pattern, dummies, rows, legend))
         return self.matches[-1]
 
     def row(self, groups):
-        """A row of unmatched groups, drawn left to right, each unit its own device."""
+        """Add a row of unmatched groups, drawn left to right, and return it.
+
+        groups lists one MOS group or more, all of one device (nfet_01v8 or
+        pfet_01v8) and, for pfets, of one well net. Every unit is its own
+        device. The rows are stacked with nfet rows at the bottom and pfet
+        rows above them by well net, with tap rows between them. A cell
+        holds either device rows or matched arrays, not both. A unit whose
+        diffusion reaches further from its nearest tap row than LU.2 or
+        LU.3 allow (15 um) is refused when the cell is built.
+        """
         self.device_rows.append(list(groups))
         return self.device_rows[-1]
 
@@ -181,6 +260,7 @@ class Cell:
 
     def validate(self):
         """Raise DescriptionError on the first problem; return self."""
+        self._check_name()
         self._check_pins()
         for group in self.groups.values():
             self._check_group(group)
@@ -198,14 +278,33 @@ class Cell:
                                            "every group in exactly one matched array or device row")
         if self.matches and self.device_rows:
             self.fail("rows", "a cell holds one matched array or device rows, not both yet")
+        if not self.matches and not self.device_rows:
+            self.fail("matches", "the cell places nothing; it needs a matched array or device rows")
+        kinds = sorted(type(self.groups[match.groups[0]].unit).__name__ for match in self.matches)
+        if len(kinds) > 1 and kinds != ["Cap", "Res"]:
+            self.fail("matches", f"the tiler draws one matched array a cell, or a resistor array "
+                                 f"under a capacitor array, not arrays of {', '.join(kinds)}")
         return self
 
     def fail(self, field_name, message):
         raise DescriptionError(self.name, field_name, message)
 
+    def _check_name(self):
+        if not isinstance(self.name, str) or not NAME.fullmatch(self.name):
+            self.fail("name", f"{self.name!r} is not a cell name (a letter, then letters, "
+                              "digits or underscores)")
+        if not isinstance(self.isolation, Isolation):
+            self.fail("isolation", f"{self.isolation!r} is not an Isolation")
+        if self.isolation.guard_ring is not True:
+            self.fail("isolation.guard_ring", "every cell is drawn inside its own substrate "
+                                              "guard ring; a cell without one is not drawn yet")
+
     def _check_pins(self):
-        if not self.pins:
-            self.fail("pins", "a cell needs at least one pin")
+        if not isinstance(self.pins, (list, tuple)) or not self.pins:
+            self.fail("pins", "a cell needs a list of one pin or more")
+        for pin in self.pins:
+            if not isinstance(pin, str) or not pin or any(char.isspace() for char in pin):
+                self.fail("pins", f"{pin!r} is not a net name")
         if len(set(self.pins)) != len(self.pins):
             self.fail("pins", "a pin is listed twice")
         for attribute in ("supply", "well"):
@@ -228,6 +327,9 @@ class Cell:
 
     def _check_group(self, group):
         where = f"group {group.name}"
+        if not isinstance(group.name, str) or not NAME.fullmatch(group.name):
+            self.fail(where, f"{group.name!r} is not a group name (a letter, then letters, "
+                             "digits or underscores)")
         if isinstance(group.unit, (Res, Cap)):
             return self._check_passive(group, where)
         if not isinstance(group.unit, Mos):
@@ -249,6 +351,8 @@ class Cell:
             net = group.nets.get(terminal)
             if not isinstance(net, str) or not net:
                 self.fail(f"{where}.{terminal}", "terminal has no net")
+            if any(char.isspace() for char in net):
+                self.fail(f"{where}.{terminal}", f"'{net}' is not a net name")
         if group.unit.device in kit.NWELL:
             if group.name not in self.isolation.wells:
                 self.fail(f"isolation.wells.{group.name}", f"no well net is named for the "
@@ -274,6 +378,8 @@ class Cell:
             net = group.nets.get(terminal)
             if not isinstance(net, str) or not net:
                 self.fail(f"{where}.{terminal}", "terminal has no net")
+            if any(char.isspace() for char in net):
+                self.fail(f"{where}.{terminal}", f"'{net}' is not a net name")
         if group.nets[names[0]] == group.nets[names[1]]:
             self.fail(f"{where}.{names[1]}", f"both ends are on '{group.nets[names[0]]}'")
         if group.name in self.isolation.wells:
@@ -306,6 +412,12 @@ class Cell:
             self.fail(f"{where}.pattern", f"unknown pattern '{match.pattern}'")
         if match.dummies not in DUMMIES:
             self.fail(f"{where}.dummies", f"unknown dummy style '{match.dummies}'")
+        if match.rows is not None and match.pattern != "explicit":
+            self.fail(f"{where}.rows", f"rows are drawn only by the explicit pattern, "
+                                       f"not by {match.pattern}")
+        if match.legend is not None and not isinstance(match.legend, dict):
+            self.fail(f"{where}.legend", f"{match.legend!r} is not a mapping of symbols to groups "
+                                         "or None")
         # a capacitor group alone still takes its dummy ring
         only = self.groups.get(match.groups[0]) if len(match.groups) == 1 else None
         if len(match.groups) < 2 and not (only and isinstance(only.unit, Cap)):
@@ -349,6 +461,10 @@ class Cell:
     def _check_rows(self, where, match):
         if not match.rows or not match.legend:
             self.fail(f"{where}.rows", "an explicit pattern needs rows and a legend")
+        if not isinstance(match.rows, (list, tuple)) or not all(
+                isinstance(row, (str, list, tuple)) and row for row in match.rows):
+            self.fail(f"{where}.rows", "rows must be a list of rows, each a string or list of "
+                                       "legend symbols")
         if len({len(row) for row in match.rows}) != 1:
             self.fail(f"{where}.rows", "rows differ in length")
         counts = {}
@@ -370,22 +486,59 @@ class Cell:
 #  Loading a description file
 # ----------------------------------------------------------------------------
 
+HINT = ("a description defines CELL = Cell(...) with its pins, groups and matches or rows, "
+        "or BLOCK = Block(...) with its instances; see doc/description.rst")
+
+
 def load(path):
     """Run a description file and return its validated CELL."""
     import runpy
-    if not pathlib.Path(path).is_file():
-        raise DescriptionError(str(path), "file", "no such description file")
+    path = pathlib.Path(path)
+    where = str(path)
+    if path.is_dir():
+        raise DescriptionError(where, "file", "is a folder, not a description file")
+    if not path.is_file():
+        raise DescriptionError(where, "file", "no such description file")
     try:
-        namespace = runpy.run_path(str(path))
+        data = path.read_bytes()
+    except OSError as error:
+        raise DescriptionError(where, "file", f"cannot be read: {error.strerror}") from None
+
+    # runpy would report a binary file as a syntax error without a line
+    if not data.strip():
+        raise DescriptionError(where, "file", f"empty file; {HINT}")
+    nul = data.find(b"\0")
+    if nul >= 0:
+        raise DescriptionError(where, "file", f"not Python source but binary data (a NUL byte at "
+                                              f"offset {nul}); {HINT}")
+    try:
+        data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise DescriptionError(where, "file", f"not UTF-8 text (byte 0x{data[error.start]:02x} at "
+                                              f"offset {error.start}); {HINT}") from None
+
+    try:
+        namespace = runpy.run_path(where)
     except SyntaxError as error:
-        raise DescriptionError(str(path), "file", f"line {error.lineno}: {error.msg}") from None
+        line = f"line {error.lineno}: " if error.lineno else ""
+        raise DescriptionError(where, "file", f"{line}{error.msg}; a description is Python "
+                                              "source") from None
+    except DescriptionError:
+        raise
     # a description that calls sys.exit must not end a build with its status
     except (Exception, SystemExit) as error:
-        raise DescriptionError(str(path), "file", f"loading it raised {type(error).__name__}: {error}") from None
+        raise DescriptionError(where, "file", f"loading it raised {type(error).__name__}: {error}") from None
     if "CELL" not in namespace:
-        raise DescriptionError(str(path), "CELL", "the description defines no CELL")
+        raise DescriptionError(where, "CELL", f"the description defines no CELL; {HINT}")
     cell = namespace["CELL"]
     if not isinstance(cell, Cell):
-        raise DescriptionError(str(path), "CELL", f"{cell!r} is not a Cell")
-    cell.source = str(path)
+        raise DescriptionError(where, "CELL", f"{cell!r} is not a Cell; {HINT}")
+    cell.source = where
+
+    # make check and the sign-off find a cell's views by its file name
+    cell._check_name()
+    if cell.name != path.stem:
+        raise DescriptionError(where, "name", f"the Cell is named '{cell.name}' but its file is "
+                                              f"{path.name}; the views are named after the Cell and "
+                                              f"make check looks for build/gds/{path.stem}.gds")
     return cell.validate()

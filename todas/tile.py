@@ -7,7 +7,7 @@ import klayout.db as kdb
 from todas import kit, place, primitives
 from todas.devices import DBU, box, layer, rect, snap, via1
 from todas.kit import rule
-from todas.cell import Cap, Res
+from todas.cell import Cap, DescriptionError, Res
 from todas.primitives import Drawn, device_rows, mim_array, resistor_array
 
 
@@ -121,7 +121,10 @@ def stack(layout, top, cell, resistor_match, cap_match):
     drop = snap(drawn.box[0] - rule("m3.2") - reach)
     for net, shapes in plates.pins.items():
         if net not in drawn.pins:
-            raise NotImplementedError(f"{cell.name}: the MiM pin {net} has no resistor pin to join")
+            raise DescriptionError(cell.name, "matches",
+                                   f"the top-plate net {net} reaches no resistor group; a MiM array "
+                                   f"drawn over a resistor array brings its pins out through the "
+                                   f"resistor pins")
         _, _, pin_y0, pin_x1, pin_y1 = shapes[0]
         end, y = placed(pin_x1 - half, (pin_y0 + pin_y1) / 2)
         _, _, low, _, high = drawn.pins[net][0]

@@ -47,8 +47,8 @@ HALF_PITCH = ["DDDDDDDDDD", "DAABBBABAD", "DDDDDDDDDD"]
 # A at columns 1, 3, 7 and B at 2, 4, 5, 6: 0.583 pitch apart
 JUST_PAST = ["DDDDDDDDD", "DABABBBAD", "DDDDDDDDD"]
 
-# the description read by the command line
-CELL = timing_pair()
+# the description read by the command line, named after this file
+CELL = timing_pair("resistors")
 
 
 # ----------------------------------------------------------------------------

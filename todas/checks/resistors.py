@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from todas import kit
+from todas.cell import Res
 from todas.checks import TwoTerminal, flat_netlister
 from todas.checks.devices import _centroid
 
@@ -28,6 +29,12 @@ class Segment(TwoTerminal):
         return self.b if net == self.a else self.a
 
 
+def bodies(polygons):
+    """Res_xhigh_po bodies, given a function from a layer name to its region."""
+    body = polygons("poly") & polygons("polyres") & polygons("urpm") & polygons("psdm")
+    return (body & polygons("npc")) - polygons("rpm")
+
+
 def segments(layout, top):
     """Every res_xhigh_po body of the flattened cell with the nets of its heads.
 
@@ -38,14 +45,16 @@ def segments(layout, top):
     exactly two heads gets an open net of its own at each end.
     """
     flat, cell, l2n = flat_netlister(layout, top)
+    made = {}
 
+    # each layer is made once, as the extractor refuses a name twice
     def polygons(name):
-        return l2n.make_polygon_layer(flat.layer(*kit.LAYERS[name]), name)
+        if name not in made:
+            made[name] = l2n.make_polygon_layer(flat.layer(*kit.LAYERS[name]), name)
+        return made[name]
 
-    poly, marker = polygons("poly"), polygons("polyres")
-    body = poly & marker & polygons("urpm") & polygons("psdm") & polygons("npc")
-    body -= polygons("rpm")
-    heads = poly - marker
+    body = bodies(polygons)
+    heads = polygons("poly") - polygons("polyres")
     l2n.register(body, "body")
     l2n.register(heads, "heads")
     metals = {name: polygons(name) for name in kit.STACK}
@@ -105,19 +114,16 @@ def _inside(polygon):
 #  Chains
 # ----------------------------------------------------------------------------
 
-def unlabelled(net):
-    return net.startswith("$")
+def walk(first, start, finish, ends, stops):
+    """Segments from start to finish through nets of two ends each.
 
-
-def walk(first, start, finish, ends):
-    """Segments from start to finish through unlabelled nets of two ends each.
-
-    Returns None where the chain forks, breaks, loops or ends on another
-    labelled net.
+    An internal net may carry a label, as the tap of a divider does. Returns
+    None where the chain forks, breaks or loops, or reaches a net of stops
+    before its finish.
     """
     path, net = [first], first.other(start)
     while net != finish:
-        if not unlabelled(net) or len(ends.get(net, [])) != 2:
+        if net in stops or len(ends.get(net, [])) != 2:
             return None
         following = [segment for segment in ends[net] if segment is not path[-1]]
         if len(following) != 1 or any(following[0] is segment for segment in path):
@@ -132,7 +138,8 @@ def assign(cell, match, found):
 
     A dummy has both heads on the substrate supply. A group's segments are
     the chain that runs from its p net to its n net, walked from the end
-    that is not the supply.
+    that is not the supply. The chain may pass through a labelled net but
+    never through a pin of the cell or an end of a resistor group.
     """
     supply = cell.isolation.supply
     dummies = [segment for segment in found if segment.a == segment.b == supply]
@@ -142,6 +149,12 @@ def assign(cell, match, found):
             continue
         for net in (segment.a, segment.b):
             ends.setdefault(net, []).append(segment)
+
+    # pins and the ends of every resistor chain of the cell
+    terminals = set(cell.pins) | {supply}
+    for group in cell.groups.values():
+        if isinstance(group.unit, Res):
+            terminals.update(group.nets[terminal] for terminal in kit.RES_TERMINALS)
 
     seen = {}
     members = {name: [] for name in match.groups}
@@ -154,7 +167,7 @@ def assign(cell, match, found):
         seen[key] = name
         start, finish = (nets["n"], nets["p"]) if nets["p"] == supply else (nets["p"], nets["n"])
         for first in ends.get(start, []):
-            path = walk(first, start, finish, ends)
+            path = walk(first, start, finish, ends, terminals - {finish})
             if path:
                 members[name] += path
     return members, dummies

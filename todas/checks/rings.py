@@ -6,6 +6,7 @@ import klayout.db as kdb
 
 from todas import kit
 from todas.checks import Result, read_layout, layer_index
+from todas.checks.resistors import bodies
 
 # longest stretch of ring allowed between two contacts, edge to edge in a
 # straight line (um)
@@ -16,6 +17,30 @@ STACK = ["tap"] + kit.STACK
 
 def own(layout, cell, name):
     return kdb.Region(cell.shapes(layer_index(layout, name)))
+
+
+def flat(layout, cell, name):
+    """Shapes of a layer in the whole hierarchy, in the cell's coordinates."""
+    return kdb.Region(cell.begin_shapes_rec(layer_index(layout, name)))
+
+
+def devices(layout, cell):
+    """(kind, polygon) of every device body in the whole hierarchy.
+
+    Every poly under the resistor-body marker counts, so a segment that has
+    lost an implant is still judged; it is named res_xhigh_po when it holds
+    a body as the resistor extraction defines one.
+    """
+    def layer(name):
+        return flat(layout, cell, name)
+
+    found = [("MOS gate", gate) for gate in (layer("diff") & layer("poly")).merged().each()]
+    complete = bodies(layer)
+    for body in (layer("poly") & layer("polyres")).merged().each():
+        whole = complete.interacting(kdb.Region(body)).count()
+        found.append(("res_xhigh_po body" if whole else "poly resistor body", body))
+    found += [("cap_mim_m3_1 plate", plate) for plate in layer("capm").merged().each()]
+    return found
 
 
 def ring_net(layout, cell, point):
@@ -51,10 +76,11 @@ def check(cell, gds_path):
         result.fail("the deep n-well part of the ring check is not built yet, so an isolated cell "
                     "cannot pass")
 
-    # p-taps of the cell's own shapes on the substrate, outside any n-well or
-    # deep n-well; the n-tap ring of a pfet array carries nsdm and is no p-tap
-    ptap = (own(layout, top, "tap") & own(layout, top, "psdm")) - own(layout, top, "dnwell")
-    ptap -= own(layout, top, "nwell")
+    # p-taps of the cell's own shapes on the substrate; the wells of every
+    # subcell count too, since a p-tap in any n-well or deep n-well is no
+    # substrate tap. The n-tap ring of a pfet array carries nsdm and is no p-tap.
+    ptap = own(layout, top, "tap") & own(layout, top, "psdm")
+    ptap -= flat(layout, top, "dnwell") + flat(layout, top, "nwell")
 
     # shapes that touch only at a corner are not joined
     ptap = ptap.merged(True, 0)
@@ -88,12 +114,11 @@ def check(cell, gds_path):
     hole = kdb.Polygon(list(ring.each_point_hole(0)))
     inside = kdb.Region(hole)
 
-    # every device and subcell box of the cell lies in the hole
-    gates = own(layout, top, "diff") & own(layout, top, "poly")
-    for gate in gates.each():
-        if not kdb.Region(gate).inside(inside).count():
-            box = gate.bbox()
-            result.fail(f"device at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um "
+    # every device of the hierarchy and every subcell box lies in the hole
+    for kind, body in devices(layout, top):
+        if not kdb.Region(body).inside(inside).count():
+            box = body.bbox()
+            result.fail(f"{kind} at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um "
                         f"is outside the ring")
     for instance in top.each_inst():
         box = instance.bbox()

@@ -2,9 +2,10 @@
 
 TODAS is a Python compiler of layout primitives for SKY130 1.8 V analog cells
 that share a supply with digital logic. A cell is described once in Python
-(cells/NAME.py). From that description TODAS writes a SPICE subcircuit with its
-own netlister, draws the GDS with its own device geometry on klayout.db, and
-writes a LEF abstract and an xschem symbol. The compiler is being proved on the
+(cells/NAME.py), as set out in doc/description.rst. From that description
+TODAS writes a SPICE subcircuit with its own netlister, draws the GDS with its
+own device geometry on klayout.db, and writes a LEF abstract and an xschem
+symbol. The compiler is being proved on the
 logarithmic time-encoding neuron of *Design of pulsed neural models in CMOS*
 (Section 4), which is to be signed off over corners and mismatch.
 
@@ -79,5 +80,5 @@ $PDK_ROOT. Python 3.11 runs the compiler.
 | data/acm/ | fitted ACM parameters and mismatch coefficients, written by `make acm` |
 | views/ | committed SPICE, LEF and xschem views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheets and the design review table |
+| doc/ | datasheets, the description and check references and the design review table |
 | tests/ | pytest cases; tests/cases/ own inputs, tests/faults/ planted patches |
