@@ -4,6 +4,8 @@
 
 PYTHON ?= python3
 CELLS  := $(basename $(notdir $(wildcard cells/*.py)))
+BLOCKS := $(basename $(notdir $(shell grep -l '^BLOCK *=' cells/*.py)))
+DRAWN  := $(filter-out $(BLOCKS),$(CELLS))
 VIEWS  := spice lef sym
 
 .PHONY: all setup views check test signoff commit-views acm datasheets clean
@@ -21,12 +23,13 @@ setup:
 views:
 	$(PYTHON) -m todas build $(addprefix cells/,$(addsuffix .py,$(CELLS)))
 
-# own geometric checks on every cell. The old GDS files go first, so that
-# a cell the build refuses fails its checks instead of passing on stale views.
+# own geometric checks on every drawn cell; blocks are not drawn yet. The old
+# GDS files go first, so that a cell the build refuses fails its checks
+# instead of passing on stale views.
 check:
-	@status=0; rm -f $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))); \
+	@status=0; rm -f $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN))); \
 	$(MAKE) --no-print-directory views || status=1; \
-	for cell in $(CELLS); do \
+	for cell in $(DRAWN); do \
 	  $(PYTHON) -m todas.checks all cells/$$cell.py build/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
@@ -81,6 +84,7 @@ datasheets: signoff
 	$(call datasheet,pair_p_input,pair_offset)
 	$(call datasheet,rows_reset,reset_switch)
 	$(call datasheet,timing_core,timing_tau)
+	$(call datasheet,comparator,comparator_trip)
 
 clean:
 	rm -rf build

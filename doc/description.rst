@@ -501,3 +501,57 @@ The keys of a `[[spec]]` row of a cell's own bench are listed below.
 `signoff help spec` and `signoff help drawn` give every key. The limits of
 the specification stay in signoff/encoder.limits.toml, which is locked and
 never edited here.
+
+6 Blocks
+========
+
+A block is a netlist of instances of cells and of other blocks. It is
+described in cells/NAME.py like a cell, but the file defines `BLOCK`, an
+object of the class `todas.block.Block`, named as its file. The build writes
+its SPICE subcircuit and its symbol. Its layout is not drawn yet, so
+`make check` skips it and its rows in the sign-off are judged on the
+schematic.
+
+The block below folds the PMOS bias mirror into the NMOS mirror. Each
+instance names the cell that it places, its floorplan row (0 at the bottom)
+and the block net on every pin of the cell.
+
+.. code-block:: python
+
+   from todas.block import Block, Isolation, cell
+
+   BLOCK = Block("mirror_chain", pins=["VDD", "VSS", "IREF", "OUT1", "OUT2"],
+                 isolation=Isolation(guard_ring=True, supply="VSS"))
+   BLOCK.instance("source", cell("mirror_p_bias"), row=1,
+                  VDD="VDD", IN="IREF", OUT1="FOLD", OUT2="OUT2", VSS="VSS")
+   BLOCK.instance("sink", cell("mirror_n_1to1"), row=0, VSS="VSS", OUT="OUT1", IN="FOLD")
+
+`cell(NAME)` loads cells/NAME.py and `block(NAME)` a block description from
+the same folder. `BLOCK.deep_nwell(["sink"], well="VDD")` names instances
+that a deep n-well region on the net VDD will hold when blocks are drawn.
+The netlist is a subcircuit of X lines, one an instance, after the
+subcircuits of every cell and block that it holds. The refusals are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Refused
+   * - `name`, instance names
+     - not a letter followed by letters, digits or underscores, two
+       instances of one name, or a block named apart from its file
+   * - `pins`
+     - not a list, empty, a pin listed twice, or a pin other than the
+       supply and a deep n-well's net that no instance pin reaches
+   * - instance cell
+     - not a Cell or Block, an unknown cell, or the block itself, directly
+       or through another block
+   * - instance nets
+     - a pin of the cell left unconnected, a net given for no pin of the
+       cell, a net that reaches only one pin, or a net name holding a space
+   * - instance row
+     - not a whole number from 0
+   * - `deep_nwell`
+     - no instance, an unknown instance, an instance in two regions, or a
+       well net that is no pin or is the substrate pin

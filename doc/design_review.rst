@@ -225,11 +225,10 @@ below in the same form.
        four times the 0.1 pF that the starting values allow for every
        parasitic of the C_T node together.
      - high
-     - Not fixed yet. Either the drawn C_T is reduced by the pair's
-       capacitance, whose bias dependence then enters the delay, or the
-       offset is auto-zeroed during RST with a smaller pair.
-     - signoff row pair_cin (pair_offset bench) and pending
-       todas:case:pair_input_capacitance
+     - The comparator stores the offset of a small pair behind a level
+       shift, and pair_p_input is no longer used by the encoder.
+     - signoff row comp_ct_load (comparator_load bench, schematic) and
+       doc/comparator.rst
    * - F7
      - The extracted CT node of the timing core carries 0.12 pF besides
        C_T before the comparator and the switch are joined to it, over the
@@ -322,7 +321,72 @@ below in the same form.
      - The names were corrected.
      - tests/test_doc_names.py (every target and path a document names)
 
-4 Limits
+4 Findings of the Fourth Round of the Plan
+==========================================
+
+The fourth round of the plan's review reported the findings below before
+the comparator was designed. Each is listed with the part that covers it
+now, or with its pending row where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The area-sized pair couples the falling C_T into its tail through
+       about 1 pF of gate-to-well capacitance.
+     - high
+     - A small pair behind a level shift, its offset stored during the
+       reset, its well on the filtered node VW.
+     - signoff rows comp_ct_load and comp_offset_sigma (schematic),
+       tests/test_comparator.py (well on VW, never on the tail); the
+       transfer bench at ss and ff comes with the encoder (encoder:spec:*)
+   * - P2
+     - The passives alone miss the span at ff.
+     - high
+     - The timing node carries the comparator's load, not trimmed.
+     - pending encoder:spec:* (transfer at ff on the extracted block)
+   * - P3
+     - A PMOS pair alone cannot reach the 1 uA crossing.
+     - medium
+     - Coupling capacitors level-shift the input, so the pair's gates stay
+       near VSS over 5 mV to 1.4 V.
+     - signoff rows comp_range_low and comp_range_high at tt, ss and ff
+       (comparator_trip bench); the crossings at ss, -40 C and 1.62 V come
+       with `make datasheets` (todas:crossings:log_encoder)
+   * - R3-1
+     - A deep n-well round the whole comparator would put the pair's well
+       on VDD.
+     - high
+     - The pair and the input switches are their own instances outside the
+       deep n-well region, which holds only the load and the logic.
+     - tests/test_comparator.py; the drawn region and the ring check on it
+       are pending (todas:comparator:layout, todas:check:rings)
+   * - R3-2
+     - A bias-reference node cannot bias the pair's well.
+     - medium
+     - VW is VDD through two 1 MOhm res_xhigh_po chains into nfet
+       capacitors.
+     - signoff rows comp_well_drop and comp_well_ripple
+       (comparator_well bench)
+   * - R3-3
+     - The risk table kept the old window.
+     - low
+     - Plan text only.
+     - pending encoder:spec:* (transfer at ss and the mismatch bench)
+   * - R3-4
+     - The thermal bench has no figure at ss once the coefficient is
+       applied.
+     - low
+     - Listed as a known miss.
+     - pending encoder:spec:* and todas:case:xhigh_tempco
+
+5 Limits
 ========
 
 No limit of the specification was eased in either review or in the second

@@ -115,10 +115,10 @@ crossings.
 The pair loads each input with about 0.48 pF. The starting values of the
 encoder allow 0.1 pF for the poly of R_T, the comparator gate and the switch
 together on the C_T node, so an offset of 0.8 mV reached by area alone costs
-four times that budget. The drawn C_T can be reduced by the pair's
-capacitance, whose bias dependence then enters the delay, or the offset can
-be auto-zeroed during RST with a smaller pair. The choice is open and listed
-as todas:case:pair_input_capacitance.
+four times that budget. The encoder therefore stores the offset of a small
+pair behind a level shift instead (doc/comparator.rst), and this pair is no
+longer used by the encoder. It stays as an example of an area-sized pair in
+an n-well on its common source.
 
 7 Crossings
 ===========
@@ -133,5 +133,5 @@ against transistors does not apply to it.
 8 Open Items
 ============
 
-The open items of this cell are the rows todas:case:pair_drain_junctions and
-todas:case:pair_input_capacitance in signoff/pending.
+The open item of this cell is the row todas:case:pair_drain_junctions in
+signoff/pending.

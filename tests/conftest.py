@@ -2,6 +2,7 @@
 #  conftest.py    Shared fixtures of the TODAS tests
 # ============================================================================
 
+import os
 import pathlib
 import sys
 
@@ -15,6 +16,7 @@ from todas import cell as description  # noqa: E402
 from todas import tile  # noqa: E402
 
 MIRROR = ROOT / "cells" / "mirror_n_1to1.py"
+MODELS = pathlib.Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 @pytest.fixture(scope="session")
@@ -31,4 +33,13 @@ def mirror():
 def mirror_gds(tmp_path_factory, mirror):
     path = tmp_path_factory.mktemp("mirror") / "mirror_n_1to1.gds"
     tile.write(mirror, path)
+    return path
+
+
+@pytest.fixture(scope="session")
+def models():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is needed for the sky130A models"
+    path = pathlib.Path(root) / MODELS
+    assert path.is_file(), f"model library {path} is missing"
     return path

@@ -15,7 +15,6 @@ from todas.block import Block, DescriptionError, Isolation
 from todas.cell import Cell, Mos
 
 CASES  = pathlib.Path(__file__).resolve().parent / "cases" / "blocks"
-MODELS = pathlib.Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 GENERATOR = "todas (python3 -m todas build) from tests/cases/blocks/bias_tree.py"
 
@@ -93,15 +92,6 @@ def printed(log, vector):
     found = re.findall(rf"^{re.escape(vector)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     assert len(found) == 1, f"{len(found)} printed values of {vector}, one expected"
     return float(found[0])
-
-
-@pytest.fixture(scope="module")
-def models():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is needed for the sky130A models"
-    path = pathlib.Path(root) / MODELS
-    assert path.is_file(), f"model library {path} is missing"
-    return path
 
 
 # ----------------------------------------------------------------------------

@@ -68,3 +68,54 @@ def test_crossing_needs_its_where(tmp_path):
     args = ["crossings", "--cell", "mirror_n_1to1", "--values", f"cold::ss temp=-40.0::{tmp_path / 'cold.csv'}", "--command", "x",
             "--out", str(tmp_path / "crossings.rst")]
     assert tables.main(args) == 1
+
+
+# ----------------------------------------------------------------------------
+#  A block without layout
+# ----------------------------------------------------------------------------
+
+COMPARATOR = {"comp_range_low": 0.30, "comp_latency_10n": 0.26, "comp_latency_100n": 0.18, "comp_latency_1u": 0.14,
+              "comp_range_high": 0.14, "comp_supply": 1.12, "comp_offset": 0.73, "comp_ct_load": 13.0,
+              "comp_well_ripple": 0.26, "comp_well_drop": 0.035}
+
+
+def comparator_values(skip=()):
+    lines = ["row,where,value,unit,netlist"]
+    for row, number in COMPARATOR.items():
+        for corner in ("tt", "ss", "ff"):
+            name = "comp_latency_10n_ss" if (row, corner) == ("comp_latency_10n", "ss") else row
+            if (name, corner) not in skip:
+                lines.append(f"{name},{corner},{number + (0.1 if corner == 'ss' else 0)},us,schematic")
+    lines.append('comp_offset_sigma,"tt, sigma of 40 samples",0.33,mV,schematic')
+    return "\n".join(lines) + "\n"
+
+
+def comparator_inputs(tmp_path, values):
+    (tmp_path / "values.csv").write_text(values)
+    (tmp_path / "report.json").write_text(json.dumps({"figures": {}}))
+    return ["dc", "--cell", "comparator", "--values", str(tmp_path / "values.csv"), "--report",
+            str(tmp_path / "report.json"), "--command", "signoff run signoff/encoder.toml", "--out",
+            str(tmp_path / "dc.rst")]
+
+
+def test_block_table_has_no_area_and_takes_the_ss_row(tmp_path):
+    assert tables.main(comparator_inputs(tmp_path, comparator_values())) == 0
+    text = (tmp_path / "dc.rst").read_text()
+    assert "cell area" not in text
+    latency = text.split("latency at 10 nA (us)")[1].split("* -")[0]
+    assert latency.split() == ["-", "0.260", "-", "0.360", "-", "0.260"]
+
+
+def test_block_table_without_its_ss_row_fails(tmp_path, capsys):
+    values = comparator_values(skip={("comp_latency_10n_ss", "ss")})
+    assert tables.main(comparator_inputs(tmp_path, values)) == 1
+    assert "comp_latency_10n_ss at ss" in capsys.readouterr().err
+
+
+def test_block_crossings_list_only_the_trip_rows(tmp_path):
+    (tmp_path / "cold.csv").write_text(comparator_values())
+    args = ["crossings", "--cell", "comparator", "--values", f"cold::ss::{tmp_path / 'cold.csv'}",
+            "--command", "signoff sim", "--out", str(tmp_path / "crossings.rst")]
+    assert tables.main(args) == 0
+    text = (tmp_path / "crossings.rst").read_text()
+    assert "latency at 1.4 uA" in text and "load on CT" not in text

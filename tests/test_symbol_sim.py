@@ -15,7 +15,6 @@ from todas import netlist, symbol
 
 GENERATOR = "todas (python3 -m todas build) from cells/mirror_n_1to1.py"
 BENCH = pathlib.Path(__file__).resolve().parent / "cases" / "mirror_symbol_tb.sch"
-MODELS = pathlib.Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # output current band about the 1 uA input, wide of the 2.3 % gain error at tt
 LOW_A  = 0.9e-6
@@ -103,15 +102,6 @@ def judge(deck):
 # ----------------------------------------------------------------------------
 #  Tests
 # ----------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def models():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is needed for the sky130A models"
-    path = pathlib.Path(root) / MODELS
-    assert path.is_file(), f"model library {path} is missing"
-    return path
-
 
 def test_symbol_brings_its_subcircuit(mirror, models, tmp_path):
     lib = library(mirror, tmp_path / "lib")

@@ -1,0 +1,6 @@
+* ============================================================================
+*  .spiceinit    ngspice settings of the comparator study
+* ============================================================================
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck

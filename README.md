@@ -22,6 +22,14 @@ and R_REP (res_xhigh_po segments in ABBA columns) with C_T (cap_mim_m3_1
 units) drawn over them in one guard ring (doc/timing_core.rst). Units of an
 array share their diffusion where their nets allow.
 
+The comparator of the encoder is the first block, cells/comparator.py: a
+netlist of six cells (comp_caps, comp_input, comp_load, comp_logic,
+comp_pair and comp_well) with a level-shifted PMOS input pair and output
+offset storage, datasheet doc/comparator.rst. A block file defines `BLOCK`
+instead of `CELL`; the build writes its SPICE netlist and symbol, and its
+layout is not drawn yet. The study that chose its offset cancellation is in
+study/comparator/.
+
 Devices are sized with the ACM hand equations of todas.acm, whose parameters
 (I_SH, n, V_T0, xi, A_VT and A_ISH of nfet_01v8 and pfet_01v8 at tt, ss and ff)
 are fitted to the kit's models by todas.fit and kept in data/acm/. The fit and
@@ -75,7 +83,8 @@ $PDK_ROOT. Python 3.11 runs the compiler.
 | Path | Contents |
 |---|---|
 | todas/ | the compiler: kit rules, descriptions, placement, tiler, writers and own checks |
-| cells/ | one description a cell |
+| cells/ | one description a cell or block |
+| study/ | schematic studies behind design choices, run outside CI |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | data/acm/ | fitted ACM parameters and mismatch coefficients, written by `make acm` |
 | views/ | committed SPICE, LEF and xschem views |
