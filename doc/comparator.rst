@@ -197,7 +197,18 @@ current drawn over the slope) and benches/comparator_well.sp (100 mV p-p
 bench with a 100 fF and a 200 fF capacitor in the comparator's place and
 holds both readings within 3 %.
 
-6 Open Items
+6 Crossings
+===========
+
+The latency bench was run once outside CI at the crossings, slow and cold,
+and fast and hot at low supply, on the extracted timing core. Every row
+holds there. The crossing of passives against transistors is left to the
+encoder's transfer bench, because the comparator has no passive device in
+its signal path that sets a delay.
+
+.. include:: comparator/crossings.rst
+
+7 Open Items
 ============
 
 The items below are not met or not measured yet, and are listed in
