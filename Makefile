@@ -78,13 +78,29 @@ define datasheet
 	  --values "ff, 85 C, 1.62 V::ff temp=85.0 vdd=1.62::build/crossings/$(1)_hot_low.csv"
 endef
 
+# the comparator's trip-point sweep at the three crossings that the range
+# must hold at, on the schematic of the block
+RANGE := signoff sim signoff/encoder.toml comparator_range
+define comparator_datasheet
+	$(TABLES) dc --cell comparator --values $(SIGNOFF)/spec/values.csv --report $(SIGNOFF)/report.json \
+	  --command "signoff run signoff/encoder.toml" --out doc/comparator/dc.rst
+	$(RANGE) $(COLD) --out build/crossings/comparator_cold
+	$(RANGE) --corner ss --at vdd=1.62 --out build/crossings/comparator_low
+	$(RANGE) $(HOT_LOW) --out build/crossings/comparator_hot_low
+	$(TABLES) crossings --cell comparator --out doc/comparator/crossings.rst \
+	  --command "$(RANGE) $(COLD); $(RANGE) --corner ss --at vdd=1.62; $(RANGE) $(HOT_LOW)" \
+	  --values "ss, -40 C, 1.8 V::ss temp=-40.0::build/crossings/comparator_cold/spec/values.csv" \
+	  --values "ss, 27 C, 1.62 V::ss vdd=1.62::build/crossings/comparator_low/spec/values.csv" \
+	  --values "ff, 85 C, 1.62 V::ff temp=85.0 vdd=1.62::build/crossings/comparator_hot_low/spec/values.csv"
+endef
+
 datasheets: signoff
 	$(call datasheet,mirror_n_1to1,mirror_dc)
 	$(call datasheet,mirror_p_bias,mirror_p_dc)
 	$(call datasheet,pair_p_input,pair_offset)
 	$(call datasheet,rows_reset,reset_switch)
 	$(call datasheet,timing_core,timing_tau)
-	$(call datasheet,comparator,comparator_trip)
+	$(call comparator_datasheet)
 
 clean:
 	rm -rf build

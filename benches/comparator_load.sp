@@ -21,23 +21,29 @@ Xdut   vdd    0     ct    iin   rstb  vbn   vbp   out   comparator
 
 .control
   tran 1n 4.6u
+  meas tran i_1v5 find i(Vct) at=3.1u
   meas tran i_1v0 find i(Vct) at=3.6u
   meas tran i_0v8 find i(Vct) at=3.8u
   meas tran i_0v5 find i(Vct) at=4.1u
   meas tran i_0v3 find i(Vct) at=4.3u
   meas tran i_0v1 find i(Vct) at=4.5u
+  meas tran i_0v01 find i(Vct) at=4.59u
+  let cload_1v5_ff = i_1v5 * 1e9
   let cload_1v0_ff = i_1v0 * 1e9
   let cload_0v8_ff = i_0v8 * 1e9
   let cload_0v5_ff = i_0v5 * 1e9
   let cload_0v3_ff = i_0v3 * 1e9
   let cload_0v1_ff = i_0v1 * 1e9
-  let loads = vector(5)
+  let cload_0v01_ff = i_0v01 * 1e9
+  let loads = vector(6)
   let loads[0] = cload_1v0_ff
   let loads[1] = cload_0v8_ff
   let loads[2] = cload_0v5_ff
   let loads[3] = cload_0v3_ff
   let loads[4] = cload_0v1_ff
+  let loads[5] = cload_0v01_ff
   let cload_max_ff = vecmax(loads)
-  print cload_1v0_ff cload_0v8_ff cload_0v5_ff cload_0v3_ff cload_0v1_ff cload_max_ff
+  print cload_1v5_ff cload_1v0_ff cload_0v8_ff cload_0v5_ff cload_0v3_ff cload_0v1_ff cload_0v01_ff
+  print cload_max_ff
 .endc
 .end

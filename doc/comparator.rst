@@ -191,7 +191,9 @@ The benches are benches/comparator_trip.sp (latency and range on the
 timing core and rows_reset, bias currents from ideal sources into kit
 diodes until the encoder's reference exists), benches/comparator_offset.sp
 (IIN held at 10 mV, CT ramping through it at 0.5 mV/us after one reset from
-rows_reset), benches/comparator_load.sp (CT falling at 1 V/us, load as the
+rows_reset), benches/comparator_range.sp (IIN held at ten levels from 5 mV to 1.4 V, CT
+ramping through each at 2 mV/us, so the trip points carry about 2 mV of
+latency), benches/comparator_load.sp (CT falling at 1 V/us, load as the
 current drawn over the slope) and benches/comparator_well.sp (100 mV p-p
 20 MHz square ripple on VDD). tests/test_comparator.py runs the load
 bench with a 100 fF and a 200 fF capacitor in the comparator's place and
@@ -200,11 +202,11 @@ holds both readings within 3 %.
 6 Crossings
 ===========
 
-The latency bench was run once outside CI at the crossings, slow and cold,
-and fast and hot at low supply, on the extracted timing core. Every row
-holds there. The crossing of passives against transistors is left to the
-encoder's transfer bench, because the comparator has no passive device in
-its signal path that sets a delay.
+The trip-point sweep was run once outside CI at ss and -40 C, at ss and
+1.62 V, and at ff, 85 C and 1.62 V, on the schematic of the block. The
+comparator decides at every level of the input range in all three cases.
+The crossing of passives against transistors is left to the encoder's
+transfer bench (todas:crossings:log_encoder).
 
 .. include:: comparator/crossings.rst
 

@@ -36,8 +36,20 @@ CELLS = {
                    ("comp_latency_1u", "latency at 1 uA (us)", 3),
                    ("comp_range_high", "latency at 1.4 uA, IIN 1.4 V (us)", 3),
                    ("comp_supply", "mean supply current (uA)", 2),
-                   ("comp_offset", "trip point less IIN, 10 mV, nominal (mV)", 2),
-                   ("comp_ct_load", "largest load on CT, 0.1 to 1.0 V (fF)", 1),
+                   ("comp_trip_5m", "trip point less IIN at 5 mV (mV)", 2),
+                   ("comp_trip_10m", "trip point less IIN at 10 mV (mV)", 2),
+                   ("comp_trip_20m", "trip point less IIN at 20 mV (mV)", 2),
+                   ("comp_trip_50m", "trip point less IIN at 50 mV (mV)", 2),
+                   ("comp_trip_100m", "trip point less IIN at 100 mV (mV)", 2),
+                   ("comp_trip_200m", "trip point less IIN at 200 mV (mV)", 2),
+                   ("comp_trip_500m", "trip point less IIN at 0.5 V (mV)", 2),
+                   ("comp_trip_800m", "trip point less IIN at 0.8 V (mV)", 2),
+                   ("comp_trip_1v0", "trip point less IIN at 1.0 V (mV)", 2),
+                   ("comp_trip_1v4", "trip point less IIN at 1.4 V (mV)", 2),
+                   ("comp_trip_spread", "trip point spread, 5 mV to 1.4 V (mV)", 2),
+                   ("comp_offset", "trip point less IIN, 10 mV, 0.5 mV/us ramp (mV)", 2),
+                   ("comp_ct_load", "largest load on CT, 0.01 to 1.0 V (fF)", 1),
+                   ("comp_ct_load_1v5", "load on CT at 1.5 V (fF)", 1),
                    ("comp_well_ripple", "VW ripple under 100 mV VDD ripple (mV p-p)", 2),
                    ("comp_well_drop", "VDD less VW (mV)", 3),
                    ("comp_offset_sigma", "trip point sigma, 40 samples (mV)", 3)],
@@ -53,8 +65,9 @@ BLOCKS = {"comparator"}
 AT_SS = {"comp_latency_10n": "comp_latency_10n_ss"}
 
 # the crossings run one bench, so a cell may list only that bench's rows
-CROSSINGS = {"comparator": ["comp_range_low", "comp_latency_10n", "comp_latency_100n", "comp_latency_1u",
-                            "comp_range_high", "comp_supply"]}
+CROSSINGS = {"comparator": [f"comp_trip_{level}" for level in
+                            ("5m", "10m", "20m", "50m", "100m", "200m", "500m", "800m", "1v0", "1v4")]
+             + ["comp_trip_spread"]}
 
 
 class TableError(RuntimeError):

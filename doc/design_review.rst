@@ -356,9 +356,10 @@ now, or with its pending row where that part is not built yet.
      - medium
      - Coupling capacitors level-shift the input, so the pair's gates stay
        near VSS over 5 mV to 1.4 V.
-     - signoff rows comp_range_low and comp_range_high at tt, ss and ff
-       (comparator_trip bench); the crossings at ss, -40 C and 1.62 V come
-       with `make datasheets` (todas:crossings:log_encoder)
+     - signoff rows comp_trip_5m to comp_trip_1v4 (comparator_range
+       bench) and comp_range_low and comp_range_high (comparator_trip
+       bench) at tt, ss and ff; the sweep at ss and -40 C, ss and 1.62 V,
+       and ff, 85 C and 1.62 V in doc/comparator.rst, section 6
    * - R3-1
      - A deep n-well round the whole comparator would put the pair's well
        on VDD.

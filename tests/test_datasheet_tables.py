@@ -76,7 +76,10 @@ def test_crossing_needs_its_where(tmp_path):
 
 COMPARATOR = {"comp_range_low": 0.30, "comp_latency_10n": 0.26, "comp_latency_100n": 0.18, "comp_latency_1u": 0.14,
               "comp_range_high": 0.14, "comp_supply": 1.12, "comp_offset": 0.73, "comp_ct_load": 13.0,
-              "comp_well_ripple": 0.26, "comp_well_drop": 0.035}
+              "comp_ct_load_1v5": 10.3, "comp_well_ripple": 0.26, "comp_well_drop": 0.035,
+              "comp_trip_spread": 1.3}
+COMPARATOR.update({f"comp_trip_{level}": -2.3 for level in
+                   ("5m", "10m", "20m", "50m", "100m", "200m", "500m", "800m", "1v0", "1v4")})
 
 
 def comparator_values(skip=()):
@@ -112,10 +115,10 @@ def test_block_table_without_its_ss_row_fails(tmp_path, capsys):
     assert "comp_latency_10n_ss at ss" in capsys.readouterr().err
 
 
-def test_block_crossings_list_only_the_trip_rows(tmp_path):
+def test_block_crossings_list_only_the_range_rows(tmp_path):
     (tmp_path / "cold.csv").write_text(comparator_values())
     args = ["crossings", "--cell", "comparator", "--values", f"cold::ss::{tmp_path / 'cold.csv'}",
             "--command", "signoff sim", "--out", str(tmp_path / "crossings.rst")]
     assert tables.main(args) == 0
     text = (tmp_path / "crossings.rst").read_text()
-    assert "latency at 1.4 uA" in text and "load on CT" not in text
+    assert "trip point less IIN at 1.4 V" in text and "load on CT" not in text and "latency" not in text
