@@ -4,20 +4,20 @@
 
 from todas.cell import Cell, Isolation, Mos
 
-LOGIC_N = Mos("nfet_01v8", w=0.42, l=0.55)
-STORE_N = Mos("nfet_01v8", w=0.42, l=1.1)
-LOGIC_P = Mos("pfet_01v8", w=0.42, l=0.55)
+LOGIC_N   = Mos("nfet_01v8", w=0.42, l=0.55)
+STORE_N   = Mos("nfet_01v8", w=0.42, l=1.1)
+LOGIC_P   = Mos("pfet_01v8", w=0.42, l=0.55)
 RESTORE_P = Mos("pfet_01v8", w=2.0, l=0.55)
-GAIN_N  = Mos("nfet_01v8", w=0.42, l=1.0)
-WIDE_N  = Mos("nfet_01v8", w=1.0, l=1.0)
-MIRROR_P = Mos("pfet_01v8", w=0.42, l=1.0)
-DELAY_C = Mos("nfet_01v8", w=1.0, l=1.0)
-WEAK_N  = Mos("nfet_01v8", w=0.42, l=2.0)
-WEAK_P  = Mos("pfet_01v8", w=0.42, l=2.0)
+GAIN_N    = Mos("nfet_01v8", w=0.42, l=1.0)
+WIDE_N    = Mos("nfet_01v8", w=1.0, l=1.0)
+MIRROR_P  = Mos("pfet_01v8", w=0.42, l=1.0)
+DELAY_C   = Mos("nfet_01v8", w=1.0, l=1.0)
+WEAK_N    = Mos("nfet_01v8", w=0.42, l=2.0)
+WEAK_P    = Mos("pfet_01v8", w=0.42, l=2.0)
 
 # one unit of W 0.42 L 4 on VBN or VBP carries the 100 nA reference
-SOURCE_N = Mos("nfet_01v8", w=0.42, l=4.0)
-SOURCE_P = Mos("pfet_01v8", w=0.42, l=4.0)
+SOURCE_N  = Mos("nfet_01v8", w=0.42, l=4.0)
+SOURCE_P  = Mos("pfet_01v8", w=0.42, l=4.0)
 
 CELL = Cell("comp_logic", pins=["VDD", "VSS", "VBN", "VBP", "RSTB", "TAIL", "D1B", "D1", "G3", "G3B",
                                 "SAN", "SAP", "SBN", "SBP", "PHG", "OUT"],
