@@ -70,7 +70,6 @@ def described(path):
 
 def block(found, path, out, built):
     """Write a block's netlist and symbol; blocks are not drawn yet."""
-    netlist_lines = blocks.netlist_lines(found)
     out = pathlib.Path(out)
     for folder in ("spice", "sym"):
         (out / folder).mkdir(parents=True, exist_ok=True)
@@ -78,9 +77,8 @@ def block(found, path, out, built):
     blocks.write(found, out / "spice" / f"{found.name}.spice", generator)
     symbol.write(found, out / "sym" / f"{found.name}.sym", generator)
     built[found.name] = str(path)
-    held = len(netlist_lines)
-    return found, [f"  block of {len(found.instances)} instances, netlist of {held} lines "
-                   f"and symbol written; its layout is not drawn yet"]
+    return found, [f"  block of {len(found.instances)} instances, netlist and symbol written; "
+                   f"its layout is not drawn yet"]
 
 
 def main(argv=None):
