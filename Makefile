@@ -94,7 +94,16 @@ define comparator_datasheet
 	  --values "ff, 85 C, 1.62 V::ff temp=85.0 vdd=1.62::build/crossings/comparator_hot_low/spec/values.csv"
 endef
 
+# the encoder's schematic column, from the sign-off run alone; its crossings
+# are not run yet
+define encoder_datasheet
+	$(TABLES) dc --cell log_encoder --values $(SIGNOFF)/spec/values.csv --report $(SIGNOFF)/report.json \
+	  --command "signoff run signoff/encoder.toml" --out doc/log_encoder/schematic.rst
+endef
+
 datasheets: signoff
+	$(call datasheet,bias_ref,bias_ref)
+	$(call encoder_datasheet)
 	$(call datasheet,mirror_n_1to1,mirror_dc)
 	$(call datasheet,mirror_p_bias,mirror_p_dc)
 	$(call datasheet,pair_p_input,pair_offset)

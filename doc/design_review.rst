@@ -27,21 +27,25 @@ the pending row of signoff/pending that holds it.
      - high
      - Comparator of low-capacitance stages, latency budget 0.3 us at 10 nA
        (0.4 us at ss), latency printed at 10 nA and 1 uA.
-     - pending encoder:spec:* (transfer latency and linearity rows)
+     - signoff rows linearity, latency_10n and latency_1u (transfer bench
+       at tt, ss and ff on the schematic); the extracted items are pending
+       (encoder:spec:linearity)
    * - O2, L2, B1
      - The 10 nA delay reaches 10.4 to 10.75 us at ss, past the 10 us period,
        so OUT never rises.
      - high
      - Typical R_T C_T of 1.2 us with I0 of 1.8 uA and a corner table of the
        delay window.
-     - pending encoder:spec:* (transfer at ss) and todas:crossings:log_encoder
+     - signoff rows span and delay_10n (transfer bench at ss on the
+       schematic); ss and -40 C is pending todas:crossings:log_encoder
    * - O3, L3
      - A virtual-ground amplifier cannot restore I0 during a 200 ns reset, so
        the 1 uA point lands 14 to 16 % of span off the line.
      - high
      - No regulated virtual ground. C_T discharges through R_T to VSS and Iin
        is compared on a matched replica resistor.
-     - pending encoder:spec:* (transfer at ff, 1 uA point)
+     - signoff row linearity (transfer bench at ff on the schematic, nine
+       currents with the 1 uA point)
    * - L5
      - The virtual-ground loop cannot be compensated over three decades.
      - medium
@@ -74,13 +78,16 @@ the pending row of signoff/pending that holds it.
      - medium
      - Stages on slow nodes current-starved to 1 uA peak, each with a budget
        line.
-     - pending encoder:spec:* (transfer idd_ua at ff)
+     - signoff row supply_current (transfer bench at tt, ss and ff on the
+       schematic); the starved stages are in rows_reset and comp_logic
    * - B4
      - Mirrors sized for 1 % mismatch and the rings came to about 19,800 um2.
      - medium
      - No mirror in the signal path, mismatch target of 1.5 % of span, area
        allotted by block.
-     - pending encoder:spec:* (area) and encoder:goals:delay_sigma_pct
+     - pending encoder:spec:area (no layout yet); signoff row delay_sigma
+       (mismatch bench, 40 samples on the schematic) and pending
+       encoder:goals:delay_sigma_pct until the extracted rows exist
    * - B4, second part
      - A 40-sample sigma can read 0.78 to 1.22 times the true value.
      - medium
@@ -92,8 +99,9 @@ the pending row of signoff/pending that holds it.
      - high
      - A delay only between a CLK edge and the next, no figure for a missing
        edge.
-     - pending encoder:spec:* (a case of the delay parser with a missing
-       edge comes with the transfer bench)
+     - tests/test_delays.py (a period without an OUT edge gives no delay
+       and is never paired with the next period) and the transfer bench's
+       window from each CLK edge to the next
    * - B5
      - Four full passes would simulate about 1,100 periods.
      - low
@@ -106,14 +114,16 @@ the pending row of signoff/pending that holds it.
      - high
      - PMOS gates held to VDD and NMOS gates to VSS, V0 settling through the
        reset switch.
-     - pending encoder:spec:* (ripple) and todas:case:ripple_phases
+     - signoff row ripple_shift (ripple bench, benches/ripple.py, at tt,
+       ss and ff on the schematic)
    * - S1
      - At 10 nA the inputs cross near 10 mV, so a 2 mV offset sigma is 20 % of
        Iin, yet the 100 nA sigma row passes.
      - high
      - Offset sigma of 0.8 mV or less at 10 mV, per-sample linearity and span
        printed.
-     - pending encoder:spec:* (mismatch stretch rows)
+     - signoff rows linearity_samples and span_samples (mismatch bench, 40
+       samples on the schematic)
    * - S2
      - An ABAB resistor row has centroids a pitch apart and no ring, and the
        centroid check read only gates.
@@ -126,33 +136,40 @@ the pending row of signoff/pending that holds it.
        pair.
      - medium
      - Input range of 5 mV to 1.4 V at every corner and crossing.
-     - pending encoder:spec:* and todas:crossings:log_encoder
+     - signoff rows comp_range_low and comp_range_high; the encoder at ss
+       and -40 C is pending todas:crossings:log_encoder
    * - S4
      - About 0.1 pF on the timing node pushes the 10 nA edge to 10.2 us at ss
        and -40 C.
      - medium
      - C_T drawn at 1.1 pF, tau and V0 fitted to the V_CT waveform.
-     - pending encoder:spec:* (transfer at ss, extracted)
+     - signoff rows delay_10n and timing_tau_fit (transfer bench at ss on
+       the schematic); the extracted items are pending (encoder:spec:span)
    * - S5
      - A PMOS pair in a VDD well couples about 7 mV of ripple onto IIN and C_T.
      - medium
      - The pair's own n-well on its common source, no VDD well near the
        resistors.
-     - pending encoder:spec:* (ripple on the extracted netlist)
+     - signoff row ripple_shift on the schematic (pair well on VW); on the
+       extracted block pending encoder:spec:ripple_shift
    * - R2-1
      - Four ripple phases 12.5 ns apart can read about half the worst shift,
        so a 1.8 % shift prints as 0.96 % and passes.
      - high
      - Step the phase over the whole 50 ns in 16 or more steps, then refine
        round the largest shift.
-     - pending todas:case:ripple_phases
+     - benches/ripple.py with tests/test_ripple.py (16 coarse phases 3.125
+       ns apart over the whole 50 ns, then nine phases 0.78 ns apart round
+       the worst) and signoff row ripple_shift
    * - R2-2
      - With a DC supply or a fast step the reference starts, but on a 10 ms
        ramp a capacitive kick gives 18 pA and the reference can stay off.
      - high
      - Start-up bench from discharged nodes with 1 us and 10 ms VDD ramps at
        tt, ss, ff and slow-cold, valid OUT delays afterwards.
-     - pending todas:case:startup_ramp
+     - signoff rows startup_fast and startup_slow at tt, ss and ff and
+       startup_fast_cold and startup_slow_cold at ss and -40 C (startup
+       bench with the encoder's own reference, on the schematic)
    * - R2-3
      - The deep n-well test reads only the cell's own devices, so a block
        built from subcells passes with no device tested.
@@ -345,12 +362,14 @@ now, or with its pending row where that part is not built yet.
        reset, its well on the filtered node VW.
      - signoff rows comp_ct_load and comp_offset_sigma (schematic),
        tests/test_comparator.py (well on VW, never on the tail); the
-       transfer bench at ss and ff comes with the encoder (encoder:spec:*)
+       linearity row of the transfer bench at ss and ff on the schematic
    * - P2
      - The passives alone miss the span at ff.
      - high
      - The timing node carries the comparator's load, not trimmed.
-     - pending encoder:spec:* (transfer at ff on the extracted block)
+     - signoff row span at ff on the schematic, met after C_T was raised to
+       34 units (doc/log_encoder.rst, section 6); on the extracted block
+       pending encoder:spec:span
    * - P3
      - A PMOS pair alone cannot reach the 1 uA crossing.
      - medium
@@ -366,8 +385,10 @@ now, or with its pending row where that part is not built yet.
      - high
      - The pair and the input switches are their own instances outside the
        deep n-well region, which holds only the load and the logic.
-     - tests/test_comparator.py; the drawn region and the ring check on it
-       are pending (todas:comparator:layout, todas:check:rings)
+     - tests/test_comparator.py and signoff row ripple_shift (ripple bench
+       at 100 nA on the schematic, the pair's well on VW); the drawn region
+       and the ring check on it are pending (todas:comparator:layout,
+       todas:check:rings)
    * - R3-2
      - A bias-reference node cannot bias the pair's well.
      - medium
@@ -379,13 +400,16 @@ now, or with its pending row where that part is not built yet.
      - The risk table kept the old window.
      - low
      - Plan text only.
-     - pending encoder:spec:* (transfer at ss and the mismatch bench)
+     - signoff rows delay_10n at ss and delay_sigma (transfer and
+       mismatch benches on the schematic)
    * - R3-4
      - The thermal bench has no figure at ss once the coefficient is
        applied.
      - low
      - Listed as a known miss.
-     - pending encoder:spec:* and todas:case:xhigh_tempco
+     - signoff row thermal_span_change (thermal bench, resistors scaled by
+       the card's coefficients); its missing figure at ss is pending
+       (todas:encoder:thermal_ss)
 
 5 Limits
 ========

@@ -409,10 +409,10 @@ def test_timing_core_maps_both_arrays(tmp_path):
     headers = [line for line in lines if line.startswith("  array ")]
     assert headers == [
         "  array 0, common_centroid in ABBA columns, 18 columns by 4 rows, top row first:",
-        "  array 1, explicit, 18 columns by 4 rows, top row first, drawn a quarter turn clockwise:",
+        "  array 1, explicit, 19 columns by 4 rows, top row first, drawn a quarter turn clockwise:",
     ]
     start = lines.index(headers[1]) + 1
-    cap_rows = ["D" * 18] + ["D" + "C" * 16 + "D"] * 2 + ["D" * 18]
+    cap_rows = ["D" * 19] + ["D" + "C" * 17 + "D"] * 2 + ["D" * 19]
     assert [line.strip() for line in lines[start:start + 4]] == cap_rows
     assert "largest difference" not in "\n".join(lines[start:])
 

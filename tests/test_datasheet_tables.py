@@ -122,3 +122,67 @@ def test_block_crossings_list_only_the_range_rows(tmp_path):
     assert tables.main(args) == 0
     text = (tmp_path / "crossings.rst").read_text()
     assert "trip point less IIN at 1.4 V" in text and "load on CT" not in text and "latency" not in text
+
+
+# ----------------------------------------------------------------------------
+#  Rows taken at a temperature
+# ----------------------------------------------------------------------------
+
+BIAS = """row,where,value,unit,netlist
+bias_current,tt,108.8,nA,schematic
+bias_current,ss,94.5,nA,schematic
+bias_current,ff,129.0,nA,schematic
+bias_current_temp,tt temp=-40,91.7,nA,schematic
+bias_current_temp,ss temp=-40,79.3,nA,schematic
+bias_current_temp,ff temp=-40,109.1,nA,schematic
+bias_current_temp,tt temp=85,125.2,nA,schematic
+bias_current_temp,ss temp=85,109.0,nA,schematic
+bias_current_temp,ff temp=85,148.2,nA,schematic
+bias_current_p,tt,98.1,nA,schematic
+bias_current_p,ss,84.5,nA,schematic
+bias_current_p,ff,117.1,nA,schematic
+bias_supply,tt,239.2,nA,schematic
+bias_supply,ss,200.6,nA,schematic
+bias_supply,ff,291.1,nA,schematic
+bias_startup,tt,1.31,us,schematic
+bias_startup,ss,1.38,us,schematic
+bias_startup,ff,1.26,us,schematic
+"""
+
+
+def bias_inputs(tmp_path, values):
+    (tmp_path / "values.csv").write_text(values)
+    (tmp_path / "report.json").write_text(json.dumps({"figures": {}}))
+    return ["dc", "--cell", "bias_ref", "--values", str(tmp_path / "values.csv"), "--report",
+            str(tmp_path / "report.json"), "--command", "signoff run signoff/encoder.toml", "--out",
+            str(tmp_path / "dc.rst")]
+
+
+def test_temperature_rows_take_their_own_values(tmp_path):
+    assert tables.main(bias_inputs(tmp_path, BIAS)) == 0
+    text = (tmp_path / "dc.rst").read_text()
+    cold = text.split("the same at -40 C (nA)")[1].split("* -")[0]
+    hot = text.split("the same at 85 C (nA)")[1].split("* -")[0]
+    assert cold.split() == ["-", "91.7", "-", "79.3", "-", "109.1"]
+    assert hot.split() == ["-", "125.2", "-", "109.0", "-", "148.2"]
+
+
+def test_temperature_row_missing_at_one_corner_fails(tmp_path, capsys):
+    values = "\n".join(line for line in BIAS.splitlines() if not line.startswith("bias_current_temp,ss temp=85"))
+    assert tables.main(bias_inputs(tmp_path, values + "\n")) == 1
+    assert "bias_current_temp at ss temp=85" in capsys.readouterr().err
+
+
+def test_row_of_one_corner_leaves_the_others_blank(tmp_path):
+    row = ("startup_fast_cold", "cold", 3, "temp=-40", ("ss",))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "startup_fast_cold,ss temp=-40,3.9,us,schematic\n")
+    (tmp_path / "report.json").write_text(json.dumps({"figures": {}}))
+    saved = tables.CELLS["log_encoder"]
+    tables.CELLS["log_encoder"] = [row]
+    try:
+        lines = tables.dc_table("log_encoder", tmp_path / "values.csv", tmp_path / "report.json", "signoff run")
+    finally:
+        tables.CELLS["log_encoder"] = saved
+    body = "\n".join(lines).split("* - cold")[1]
+    assert body.split() == ["-", "-", "3.900", "-"]

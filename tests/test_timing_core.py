@@ -261,7 +261,7 @@ def test_magic_finds_no_errors_and_the_described_devices(core, core_gds, tmp_pat
     ports = ["CT", "IIN"]
     assert devices(text, ports) == devices("\n".join(netlist.lines(core)), ports)
     caps, chains = devices(text, ports)
-    assert caps == {("CT", "VSS", 4.0, 4.0): 32, ("VSS", "VSS", 4.0, 4.0): 40}
+    assert caps == {("CT", "VSS", 4.0, 4.0): 34, ("VSS", "VSS", 4.0, 4.0): 42}
     assert chains == {("CT", "VSS", 19.815, 16): 1, ("IIN", "VSS", 19.815, 16): 1,
                       ("VSS", "VSS", 19.815): 40}
 

@@ -1,0 +1,201 @@
+# ============================================================================
+#  encoder_decks.py    Writes the log encoder's transient benches
+# ============================================================================
+
+import math
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+
+# CLK edges at 2 us and every 10 us after, each crossing VDD/2 1 ns in
+PERIOD  = 10.0
+FIRST   = 2.0
+EDGE_NS = 2.0
+
+# Iin of the transfer sweep, 1 uA down to 10 nA in nine log steps
+SWEEP = [("1u", 1e-6), ("562n", 10 ** -6.25), ("316n", 10 ** -6.5), ("178n", 10 ** -6.75),
+         ("100n", 1e-7), ("56n", 10 ** -7.25), ("32n", 10 ** -7.5), ("18n", 10 ** -7.75),
+         ("10n", 1e-8)]
+
+# A 10 ns step limit with reltol 1e-4 keeps the delays within 6 ns of a 1 ns
+# limit at tt and ss and within 26 ns at ff and 10 nA, in about a third of
+# the run time of a 2 ns limit.
+TRAN_LIMIT = "10n"
+OPTIONS    = ".options reltol=1e-4"
+
+# Every transient starts from discharged nodes, with the supplies ramping
+# from zero, and skips the operating point: at -40 C the kit's resistor
+# model gives ngspice a false one (IIN near 300 V with every source at zero).
+START = "uic"
+
+
+def edge(number):
+    """Time (us) at which CLK edge number (from 1) crosses VDD/2."""
+    return FIRST + (number - 1) * PERIOD + EDGE_NS / 2e3
+
+
+def banner(name, title, about):
+    return [f"* log encoder {title}, written by benches/encoder_decks.py",
+            "* " + "=" * 76,
+            f"*  {name}.sp    {about}",
+            "* " + "=" * 76,
+            ""]
+
+
+def sources(current, scale="1"):
+    """Supplies, clock, input current and load; current is a pwl list."""
+    vdd = "{vdd}" if scale == "1" else f"{{vdd*{scale}}}"
+    return [OPTIONS,
+            ".csparam vdd_level = {vdd}",
+            "",
+            f"Vdd    vdd    0     pwl(0 0 0.5u {vdd})",
+            "Vsrc   vsrc   0     pwl(0 0 0.5u 1.8)",
+            f"Iin    vsrc   iin   {current}",
+            f"Vclk   clk    0     pulse(0 {vdd} {FIRST:g}u {EDGE_NS:g}n {EDGE_NS:g}n "
+            f"{PERIOD / 2 - EDGE_NS / 1e3:g}u {PERIOD:g}u)",
+            "Cout   out    0     50f",
+            "Xdut   vdd    0     clk   iin   out   log_encoder",
+            ""]
+
+
+def steps(values, first_period):
+    """pwl of Iin holding values[k] for the period whose CLK edge is first_period + k.
+
+    Each new value starts 1 us before its CLK edge, after the edge of the
+    period before it, so the sweep runs from the largest current down. The
+    first value ramps up with the supplies, because a current forced into
+    the unpowered timing core gives ngspice a false operating point.
+    """
+    points = ["0 0", f"0.5u {values[0]:.6g}"]
+    for index in range(1, len(values)):
+        start = edge(first_period + index) - 1.0
+        points.append(f"{start:.3f}u {values[index - 1]:.6g}")
+        points.append(f"{start + 0.01:.3f}u {values[index]:.6g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def period(tag, number, level="$halfv", latency=False):
+    """Measures of the period that CLK edge number opens."""
+    start, end = edge(number), edge(number + 1)
+    lines = [f"  meas tran tclk_{tag} when v(clk)={level} rise={number}",
+             f"  meas tran tout_{tag} when v(out)={level} rise=1 from={start:.3f}u to={end:.3f}u",
+             f"  let delay_{tag}_us = (tout_{tag} - tclk_{tag}) * 1e6",
+             f"  meas tran iavg_{tag} avg i(Vdd) from={start:.3f}u to={end:.3f}u",
+             f"  let idd_{tag}_ua = -iavg_{tag} * 1e6"]
+    if latency:
+        lines += [f"  meas tran tcross_{tag} when v(xdut.ct)=v(iin) fall=1 from={start + 0.3:.3f}u "
+                  f"to={end:.3f}u",
+                  f"  let cross_{tag}_us = (tcross_{tag} - tclk_{tag}) * 1e6"]
+    lines.append(f"  print delay_{tag}_us idd_{tag}_ua" + (f" cross_{tag}_us" if latency else ""))
+    return lines
+
+
+def half(scale="1"):
+    factor = "" if scale == "1" else f" * {scale}"
+    return [f"  let half = vdd_level{factor} / 2", '  set halfv = "$&half"']
+
+
+# ----------------------------------------------------------------------------
+#  Benches
+# ----------------------------------------------------------------------------
+
+def sweep_deck(name, title, about):
+    """Two start-up periods at 1 uA, then one period at each current of the sweep."""
+    values = [value for _, value in SWEEP]
+    stop = edge(2 + len(SWEEP) + 1) - EDGE_NS / 2e3
+    lines = banner(name, title, about)
+    lines += sources(steps([values[0]] + values, 2))
+    lines += [".control", f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half()
+    for index, (tag, _) in enumerate(SWEEP):
+        lines += period(tag, 3 + index, latency=tag in ("1u", "10n"))
+
+    # R_T C_T and V0 from the CT waveform of the 10 nA period
+    start = edge(3 + len(SWEEP) - 1)
+    lines += [f"  meas tran rstb_10n when v(xdut.rstb)=$halfv rise=1 from={start:.3f}u",
+              f"  meas tran vct_a find v(xdut.ct) at={start + 1.5:.3f}u",
+              f"  meas tran vct_b find v(xdut.ct) at={start + 4.5:.3f}u",
+              "  let tau_us = 3 / ln(vct_a / vct_b)",
+              f"  let v0_v = vct_a * exp((({start + 1.5:.3f}e-6 - rstb_10n) * 1e6) / tau_us)",
+              f"  let rst_ns = (rstb_10n - {start:.3f}e-6) * 1e9",
+              "  print tau_us v0_v rst_ns",
+              f"  write {name}.raw v(clk) v(out)",
+              ".endc",
+              ".end"]
+    return lines
+
+
+def supply_deck():
+    """1 uA, 100 nA and 10 nA after one start-up period, at 1.0, 0.9 and 1.1 VDD."""
+    tags = [("1u", 1e-6), ("100n", 1e-7), ("10n", 1e-8)]
+    values = [value for _, value in tags]
+    stop = edge(1 + len(tags) + 1) - EDGE_NS / 2e3
+    lines = banner("supply", "supply bench",
+                   "Delay shift with VDD at 0.9 and 1.1 times")
+    lines += ["* CLK comes from logic on the same supply, so it follows VDD",
+              ".param scale = 1"]
+    lines += sources(steps([values[0]] + values, 1), scale="scale")
+    lines += [".control"]
+    for case, scale in (("nom", "1"), ("low", "0.9"), ("high", "1.1")):
+        if case != "nom":
+            lines += [f"  alterparam scale = {scale}", "  reset"]
+        lines += [f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half(scale)
+        for index, (tag, _) in enumerate(tags):
+            lines += period(f"{case}_{tag}", 2 + index)
+    lines += [".endc", ".end"]
+    return lines
+
+
+def startup_deck():
+    """From discharged nodes, VDD in 1 us and in 10 ms, then two CLK periods at 100 nA."""
+    lines = banner("startup", "start-up bench",
+                   "Delays after VDD ramps of 1 us and 10 ms")
+    lines += [OPTIONS,
+              ".csparam vdd_level = {vdd}",
+              ".param ramp = 1u",
+              "",
+              "* the clock starts 1 us after the ramp ends",
+              "Vdd    vdd    0     pwl(0 0 {ramp} {vdd})",
+              "Vsrc   vsrc   0     pwl(0 0 {ramp} 1.8)",
+              "Iin    vsrc   iin   pwl(0 0 {ramp} 100n)",
+              f"Vclk   clk    0     pulse(0 {{vdd}} {{ramp+1u}} {EDGE_NS:g}n {EDGE_NS:g}n "
+              f"{PERIOD / 2 - EDGE_NS / 1e3:g}u {PERIOD:g}u)",
+              "Cout   out    0     50f",
+              "Xdut   vdd    0     clk   iin   out   log_encoder",
+              "",
+              ".control"]
+    for case, ramp, limit in (("fast", 1e-6, TRAN_LIMIT), ("slow", 10e-3, "100n")):
+        begin = ramp * 1e6 + 1.0 + EDGE_NS / 2e3
+        if case == "slow":
+            # 10 ms at a 10 ns limit is a million steps; the ramp holds no edge
+            lines += ["  alterparam ramp = 10m", "  reset"]
+        lines += [f"  tran 2n {begin + 2 * PERIOD:.3f}u 0 {limit} {START}"] + half()
+        for number in (1, 2):
+            start, end = begin + (number - 1) * PERIOD, begin + number * PERIOD
+            tag = f"{case}{number}"
+            lines += [f"  meas tran tclk_{tag} when v(clk)=$halfv rise={number}",
+                      f"  meas tran tout_{tag} when v(out)=$halfv rise=1 from={start:.3f}u "
+                      f"to={end - 0.001:.3f}u",
+                      f"  let startup_{tag}_us = (tout_{tag} - tclk_{tag}) * 1e6",
+                      f"  print startup_{tag}_us"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+DECKS = {
+    "transfer": lambda: sweep_deck("transfer", "transfer bench",
+                                   "Delay against Iin from 10 nA to 1 uA"),
+    "mismatch": lambda: sweep_deck("mismatch", "mismatch bench, one sample a run",
+                                   "Transfer stimulus under device mismatch"),
+    "supply":   supply_deck,
+    "startup":  startup_deck,
+}
+
+
+def main(folder=HERE):
+    for name, make in DECKS.items():
+        (pathlib.Path(folder) / f"{name}.sp").write_text("\n".join(make()) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+=====================================================
+log_encoder: Logarithmic Time-Encoding Neuron
+=====================================================
+
+1 Design
+========
+
+The log encoder turns an input current Iin of 10 nA to 1 uA into the delay
+of an OUT edge after each rising edge of a 100 kHz clock. The delay is
+
+   t_RST + R_T C_T ln(I0 / Iin) + t_latency,
+
+with I0 = V0 / R_T and V0 the supply. At each CLK rising edge rows_reset
+makes a reset pulse RSTB of about 280 ns, during which a pfet switch charges
+the timing capacitor C_T to VDD and the comparator cancels its offset. After
+the pulse, C_T discharges through R_T straight to VSS. Iin flows through
+R_REP, which is matched to R_T in one ABBA resistor array, so the IIN pin
+sits at Iin R_REP. The comparator fires when V(CT) falls through V(IIN),
+that is when the current of R_T has fallen to Iin. OUT rises a latency
+later and falls at the next reset.
+
+The block holds four instances. Every bias comes from the self-biased
+reference inside it, so the block has no bias pin and its netlist holds no
+ideal element.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell or block
+     - Function
+   * - core
+     - timing_core
+     - R_T and R_REP (16 res_xhigh_po segments of W 0.69 um each) under
+       C_T (34 cap_mim_m3_1 units of 4 um by 4 um, 1.17 pF drawn)
+   * - reset
+     - rows_reset
+     - reset pulse from CLK, starved on VBN, and the pfet reset switch
+   * - comp
+     - comparator
+     - offset-cancelled comparator of CT against IIN, with OUT
+   * - bias
+     - bias_ref
+     - 100 nA reference with start-up, gives VBN and VBP
+
+The encoder is netlisted from cells/log_encoder.py and is judged on its
+schematic until it is laid out. Each of its cells is drawn and passes DRC,
+LVS, extraction and LEF in the sign-off.
+
+2 Pins
+======
+
+The pins are listed below in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.8 V, shared with digital logic
+   * - VSS
+     - supply
+     - ground and substrate
+   * - CLK
+     - input
+     - 100 kHz reference clock, 1.8 V logic
+   * - IIN
+     - input
+     - input current, 10 nA to 1 uA into the pin, which sits at Iin R_REP
+   * - OUT
+     - output
+     - rises one delay after each CLK rising edge, falls at the next reset
+
+The source that drives IIN must comply up to 1.4 V, and its output
+resistance must be far above R_REP (1 MOhm), because a finite source
+resistance bends the delay line.
+
+3 Benches
+=========
+
+Every bench is a plain ngspice deck with a title line. CLK is a 0 to 1.8 V
+pulse with 2 ns edges, a 10 us period and its first rising edge at 2 us.
+IIN comes from a current source on its own 1.8 V supply, and OUT carries
+50 fF. The supplies and Iin ramp from zero over 0.5 us, because a current
+forced into the unpowered timing core gives ngspice a false operating point
+(at ss and ff the timing node then settles at a negative voltage and OUT
+fires at the end of every reset). A delay runs from a CLK rising edge at
+VDD/2 to the first OUT rising edge at VDD/2 before the next CLK edge. A
+period without that edge gives no delay, and the bench then prints no
+figure, so its row fails.
+
+The transient step is limited to 10 ns with reltol 1e-4, which took about
+a third of the run time of a 2 ns limit in a trial run. Against a 1 ns
+limit at the default reltol it moved the 1 uA and 10 nA delays by 0.3 to 6 ns at tt and ss and
+by 2.5 ns and 26 ns at ff (two periods, 1 uA then 10 nA, run outside the
+sign-off). The 10 nA delay at ff therefore carries a numerical spread of up
+to 0.6 % of the span.
+
+The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - transfer
+     - two start-up periods at 1 uA, then one period at each of nine
+       log-spaced currents from 1 uA down to 10 nA, each current set 1 us
+       before its CLK edge
+     - span_us, linearity_pct, idd_ua, latency_10n_us, latency_1u_us,
+       parse_gap_ns
+   * - mismatch
+     - the transfer stimulus, one fixed-seed sample a run
+     - delay_100n_us, linearity_pct, span_us
+   * - supply
+     - one start-up period, then 1 uA, 100 nA and 10 nA at 1.0, 0.9 and 1.1
+       times VDD; CLK follows VDD, as logic on the same supply would
+     - shift_pct
+   * - ripple
+     - 100 nA clean and under a 100 mV p-p 20 MHz square ripple on VDD, 16
+       phases over the 50 ns ripple period, refined round the largest shift
+     - shift_pct
+   * - thermal
+     - 10 nA and 1 uA at -40, 27 and 85 C, with and without the
+       res_xhigh_po bodies scaled by the model card's tc1 and tc2
+     - span_change_pct, span_change_kit_pct
+   * - startup
+     - from discharged nodes, VDD ramped in 1 us and in 10 ms, then two
+       periods at 100 nA
+     - startup_fast2_us, startup_slow2_us
+
+The transfer figures come from benches/encoder_figures.py, which reads the
+delays that the deck printed. The span is delay(10 nA) less delay(1 uA).
+The linearity is the largest distance of a delay from the least-squares
+line of delay against ln(Iin), as a share of the span. The supply current
+is the largest mean VDD current over one period of the sweep. The latency
+is the OUT edge less the time at which V(CT) falls through V(IIN) in the
+same period. Each delay is also parsed from the raw waveform by
+benches/delays.py, and parse_gap_ns is the largest difference between the
+two.
+
+The 10 ms ramp of the start-up bench runs with a 100 ns step limit, since
+the ramp holds no edge and a 10 ns limit would take a million steps. Its
+delays are valid delays inside the period, but they are less exact than
+those of the other benches.
+
+ngspice 45 applies no temperature coefficient to the body of the kit's
+res_xhigh_po, whose value is an expression of its own voltage. The thermal
+bench therefore also runs with every res_xhigh_po body scaled by
+k(T) = 1 + tc1 (T - 25) + tc2 (T - 25)^2, where tc1 is -1.47e-3 - 5e-7 rs per
+kelvin, tc2 is 2.7e-6 per square kelvin and rs is the corner's sheet
+resistance (2000 ohm at typical, so tc1 is -2.47e-3), as the model card
+gives them. The scaling changes every xhigh_po resistor of the block, R_T
+and R_REP as well as the reference's resistor and the comparator's well
+filter, as the silicon would.
+
+4 Figures on the Schematic
+==========================
+
+The table below is the schematic column of the datasheet. Every figure
+comes from the sign-off run named in its first line. The specification's
+limits are span 4 us or more, linearity 4 % or less, supply current 4 uA or
+less, ripple shift 1 % or less and .meas agreement 1 ns or less at tt, ss
+and ff, and a delay sigma at 100 nA of 2 % of the typical span or less.
+
+.. include:: log_encoder/schematic.rst
+
+5 Checks by Hand
+================
+
+(Filled from the sign-off run.)
+
+6 Changes Made on the Netlist
+=============================
+
+The span at ff read 3.86 us with C_T of 32 units, against 4 us. R_T C_T
+fitted to the CT waveform read 0.81 us at ff on the schematic, which lacks
+the 0.12 pF of wiring that extraction adds. C_T was raised to 34 units
+(1.17 pF), which moved the span at ff to 4.10 us and the 10 nA delay at ss
+from 8.26 us to 8.71 us (signoff sim of the transfer bench at ss and ff).
+R_T was not raised, because IIN reaches 1.35 V at ss and -40 C already and
+the comparator's input range ends at 1.4 V.
+
+7 Open Items
+============
+
+The block is not laid out, so every row is judged on the schematic, and
+the pending rows encoder:spec:ROW hold the extracted items.
