@@ -24,9 +24,11 @@ SWEEP = [("1u", 1e-6), ("562n", 10 ** -6.25), ("316n", 10 ** -6.5), ("178n", 10 
 TRAN_LIMIT = "10n"
 OPTIONS    = ".options reltol=1e-4"
 
-# Every transient starts from discharged nodes, with the supplies ramping
-# from zero, and skips the operating point: at -40 C the kit's resistor
-# model gives ngspice a false one (IIN near 300 V with every source at zero).
+# The start-up, ripple and thermal transients start from discharged nodes
+# and skip the operating point: at -40 C the kit's resistor model gives
+# ngspice a false one (IIN near 300 V with every source at zero). The
+# transfer, mismatch and supply decks keep it, because with uic the
+# transfer at ff stopped at its second CLK edge (timestep too small).
 START = "uic"
 
 
@@ -59,17 +61,43 @@ def sources(current, scale="1"):
             ""]
 
 
-def steps(values, first_period):
+def latest_out(current):
+    """Latest OUT edge (us after CLK) at current, a bound over the corners.
+
+    It takes 0.5 us for the reset and the latency, R_T C_T of 1.9 us and I0
+    of 2 uA, each above its value at ss or ff.
+    """
+    return 0.5 + 1.9 * math.log(2e-6 / current)
+
+
+def step_time(previous_edge, this_edge, previous_current):
+    """Time (us) at which Iin moves to the value of the period at this_edge.
+
+    Iin moves 1.5 us after the latest OUT edge of the period before, so CT
+    is already below the new IIN level and OUT does not fall again, but at
+    least 1 us before its own CLK edge. The comparator takes IIN in during
+    the reset: at ss a step from 1 uA to 100 nA only 1 us ahead of its edge
+    gave a delay 17 ns shorter than a step 4 us ahead.
+    """
+    return min(previous_edge + latest_out(previous_current) + 1.5, this_edge - 1.0)
+
+
+def steps(values, first_period, clock=None):
     """pwl of Iin holding values[k] for the period whose CLK edge is first_period + k.
 
-    Each new value starts 1 us before its CLK edge, after the edge of the
-    period before it, so the sweep runs from the largest current down. The
-    first value ramps up with the supplies, because a current forced into
-    the unpowered timing core gives ngspice a false operating point.
+    clock gives the time (us) of CLK edge number n, edge() by default. The
+    sweep runs from the largest current down, and a value equal to the one
+    before it needs no step. The first value ramps up with the supplies,
+    because a current forced into the unpowered timing core gives ngspice a
+    false operating point.
     """
+    clock = clock or edge
     points = ["0 0", f"0.5u {values[0]:.6g}"]
     for index in range(1, len(values)):
-        start = edge(first_period + index) - 1.0
+        if values[index] == values[index - 1]:
+            continue
+        number = first_period + index
+        start = step_time(clock(number - 1), clock(number), values[index - 1])
         points.append(f"{start:.3f}u {values[index - 1]:.6g}")
         points.append(f"{start + 0.01:.3f}u {values[index]:.6g}")
     return "pwl(" + " ".join(points) + ")"
@@ -106,7 +134,7 @@ def sweep_deck(name, title, about):
     stop = edge(2 + len(SWEEP) + 1) - EDGE_NS / 2e3
     lines = banner(name, title, about)
     lines += sources(steps([values[0]] + values, 2))
-    lines += [".control", f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half()
+    lines += [".control", f"  tran 2n {stop:g}u 0 {TRAN_LIMIT}"] + half()
     for index, (tag, _) in enumerate(SWEEP):
         lines += period(tag, 3 + index, latency=tag in ("1u", "10n"))
 
@@ -139,7 +167,7 @@ def supply_deck():
     for case, scale in (("nom", "1"), ("low", "0.9"), ("high", "1.1")):
         if case != "nom":
             lines += [f"  alterparam scale = {scale}", "  reset"]
-        lines += [f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half(scale)
+        lines += [f"  tran 2n {stop:g}u 0 {TRAN_LIMIT}"] + half(scale)
         for index, (tag, _) in enumerate(tags):
             lines += period(f"{case}_{tag}", 2 + index)
     lines += [".endc", ".end"]

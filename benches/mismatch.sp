@@ -8,13 +8,13 @@
 
 Vdd    vdd    0     pwl(0 0 0.5u {vdd})
 Vsrc   vsrc   0     pwl(0 0 0.5u 1.8)
-Iin    vsrc   iin   pwl(0 0 0.5u 1e-06 21.001u 1e-06 21.011u 1e-06 31.001u 1e-06 31.011u 5.62341e-07 41.001u 5.62341e-07 41.011u 3.16228e-07 51.001u 3.16228e-07 51.011u 1.77828e-07 61.001u 1.77828e-07 61.011u 1e-07 71.001u 1e-07 71.011u 5.62341e-08 81.001u 5.62341e-08 81.011u 3.16228e-08 91.001u 3.16228e-08 91.011u 1.77828e-08 101.001u 1.77828e-08 101.011u 1e-08)
+Iin    vsrc   iin   pwl(0 0 0.5u 1e-06 25.318u 1e-06 25.328u 5.62341e-07 36.412u 5.62341e-07 36.422u 3.16228e-07 47.505u 3.16228e-07 47.515u 1.77828e-07 58.599u 1.77828e-07 58.609u 1e-07 69.693u 1e-07 69.703u 5.62341e-08 80.787u 5.62341e-08 80.797u 3.16228e-08 91.001u 3.16228e-08 91.011u 1.77828e-08 101.001u 1.77828e-08 101.011u 1e-08)
 Vclk   clk    0     pulse(0 {vdd} 2u 2n 2n 4.998u 10u)
 Cout   out    0     50f
 Xdut   vdd    0     clk   iin   out   log_encoder
 
 .control
-  tran 2n 112u 0 10n uic
+  tran 2n 112u 0 10n
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_1u when v(clk)=$halfv rise=3

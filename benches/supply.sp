@@ -10,13 +10,13 @@
 
 Vdd    vdd    0     pwl(0 0 0.5u {vdd*scale})
 Vsrc   vsrc   0     pwl(0 0 0.5u 1.8)
-Iin    vsrc   iin   pwl(0 0 0.5u 1e-06 11.001u 1e-06 11.011u 1e-06 21.001u 1e-06 21.011u 1e-07 31.001u 1e-07 31.011u 1e-08)
+Iin    vsrc   iin   pwl(0 0 0.5u 1e-06 15.318u 1e-06 15.328u 1e-07 29.693u 1e-07 29.703u 1e-08)
 Vclk   clk    0     pulse(0 {vdd*scale} 2u 2n 2n 4.998u 10u)
 Cout   out    0     50f
 Xdut   vdd    0     clk   iin   out   log_encoder
 
 .control
-  tran 2n 42u 0 10n uic
+  tran 2n 42u 0 10n
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_nom_1u when v(clk)=$halfv rise=2
@@ -39,7 +39,7 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   print delay_nom_10n_us idd_nom_10n_ua
   alterparam scale = 0.9
   reset
-  tran 2n 42u 0 10n uic
+  tran 2n 42u 0 10n
   let half = vdd_level * 0.9 / 2
   set halfv = "$&half"
   meas tran tclk_low_1u when v(clk)=$halfv rise=2
@@ -62,7 +62,7 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   print delay_low_10n_us idd_low_10n_ua
   alterparam scale = 1.1
   reset
-  tran 2n 42u 0 10n uic
+  tran 2n 42u 0 10n
   let half = vdd_level * 1.1 / 2
   set halfv = "$&half"
   meas tran tclk_high_1u when v(clk)=$halfv rise=2

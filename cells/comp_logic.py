@@ -84,12 +84,15 @@ add("p4b", MIRROR_P, 0, d="D4B", g="D4B", s="VDD")
 
 # The third stage's low level follows the common mode of D3 and D3B, so a
 # pfet stage on a starved sink restores the full swing for the Schmitt.
-add("p5", RESTORE_P, 0, d="D5", g="D4", s="VDD")
+add("p5", RESTORE_P, 0, d="D5", g="D4", s="D5S")
 add("n5", SOURCE_N, 0, count=2, d="D5", g="VBN", s="VSS")
 
 # D5 is held low until OUT is enabled, so a third stage that has not left
-# its auto-zero state cannot pass a pulse to OUT
+# its auto-zero state cannot pass a pulse to OUT. The restore pfet is cut
+# from VDD meanwhile: D4 rests low during the reset, and p5 would fight the
+# clamp with about 36 uA for the whole pulse.
 add("clamp5", LOGIC_N, 0, d="D5", g="EN", s="VSS")
+add("cut5", RESTORE_P, 0, d="D5S", g="EN", s="VDD")
 
 # starved Schmitt trigger, its feedback pair weak so that the starved
 # stack overcomes it within a few tens of nanoseconds

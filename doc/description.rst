@@ -512,7 +512,9 @@ its SPICE subcircuit and its symbol. Its layout is not drawn yet, so
 `make check` skips it and its rows in the sign-off are judged on the
 schematic.
 
-The block below folds the PMOS bias mirror into the NMOS mirror. Each
+The project's blocks are comparator, bias_ref and log_encoder, which holds
+the other two with timing_core and rows_reset. The block below folds the
+PMOS bias mirror into the NMOS mirror. Each
 instance names the cell that it places, its floorplan row (0 at the bottom)
 and the block net on every pin of the cell.
 

@@ -56,7 +56,26 @@ def test_clk_edges():
 
 
 def test_steps_by_hand():
-    assert decks.steps([3e-7, 2e-7, 1e-7], 4) == "pwl(0 0 0.5u 3e-07 41.001u 3e-07 41.011u 2e-07 51.001u 2e-07 51.011u 1e-07)"
+    # edge(4) = 32.001 us: 32.001 + 0.5 + 1.9 ln(2e-6 / 3e-7) + 1.5 = 37.6055 us,
+    # before edge(5) - 1 = 41.001 us; edge(5) = 42.001 us: 42.001 + 0.5 +
+    # 1.9 ln 10 + 1.5 = 48.3759 us, before 51.001 us
+    assert decks.steps([3e-7, 2e-7, 1e-7], 4) == ("pwl(0 0 0.5u 3e-07 37.606u 3e-07 37.616u 2e-07 "
+                                                  "48.376u 2e-07 48.386u 1e-07)")
+
+
+def test_late_steps_wait_for_1us_before_their_edge():
+    # at 30 nA the bound is 0.5 + 1.9 ln(66.7) + 1.5 = 9.98 us, past edge(5) - 1
+    assert decks.steps([3e-8, 1e-8], 4) == "pwl(0 0 0.5u 3e-08 41.001u 3e-08 41.011u 1e-08)"
+
+
+def test_equal_values_need_no_step():
+    assert decks.steps([1e-6, 1e-6, 1e-7], 1) == decks.steps([1e-6, 1e-7], 2)
+
+
+def test_bound_lies_beyond_the_slowest_delays():
+    # sign-off schematic runs at ss: 1.15 us at 1 uA, 8.71 us at 10 nA
+    assert decks.latest_out(1e-6) > 1.15 + 0.5
+    assert decks.latest_out(1e-8) > 8.71 + 0.5
 
 
 @pytest.mark.parametrize("name, first, held", [
@@ -64,25 +83,39 @@ def test_steps_by_hand():
     ("mismatch", 2, [CURRENTS[0]] + CURRENTS),
     ("supply",   1, [1e-6, 1e-6, 1e-7, 1e-8]),
 ])
-def test_each_current_starts_1us_before_its_edge(name, first, held):
+def test_each_current_steps_after_the_last_out_and_ahead_of_its_edge(name, first, held):
     times, currents = input_current(deck(name))
 
     # the first current ramps up with the supplies over 0.5 us
     assert (times[0], currents[0], times[1]) == (0.0, 0.0, 0.5)
 
-    # each change runs from 1 us before its own edge for 10 ns
-    starts = [edge(first + index) - 1.0 for index in range(1, len(held))]
-    assert times[2:] == pytest.approx(sorted(starts + [start + SETTLE for start in starts]), abs=1e-9)
+    # each change lasts 10 ns, starts 1.5 us after the latest OUT edge of
+    # the period before and no later than 1 us before its own edge
+    starts = []
+    for index in range(1, len(held)):
+        if held[index] == held[index - 1]:
+            continue
+        number = first + index
+        bound = edge(number - 1) + decks.latest_out(held[index - 1])
+        start = min(bound + 1.5, edge(number) - 1.0)
+        assert edge(number - 1) + 1.0 < start <= edge(number) - 1.0
+        assert start > bound or start == edge(number) - 1.0
+        starts.append(start)
+    assert times[2:] == pytest.approx(sorted(starts + [start + SETTLE for start in starts]), abs=1e-3)
 
-    # every period holds its current from the change after the edge before
-    # it to the change before the edge after it
+    # every period holds its current from its edge to its latest OUT or to
+    # 1 us before the next edge, whichever comes first
     for index, current in enumerate(held):
         number = first + index
-        begin = 0.5 if index == 0 else edge(number) - 1.0 + SETTLE
-        end = edge(number + 1) - 1.0
-        assert begin > edge(number - 1) or index == 0
-        for time in (begin, edge(number), end):
+        last = min(edge(number) + decks.latest_out(current), edge(number + 1) - 1.0)
+        for time in (edge(number), last):
             assert np.interp(time, times, currents) == pytest.approx(current, rel=1e-5), (number, time)
+
+
+def test_first_step_of_the_transfer_by_hand():
+    # 22.001 + 0.5 + 1.9 ln 2 + 1.5 = 25.318 us
+    times, currents = input_current(deck("transfer"))
+    assert times[2] == pytest.approx(25.318, abs=1e-9)
 
 
 def test_measured_periods_of_the_transfer_sweep():

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import encoder_decks as decks  # noqa: E402
 import ripple  # noqa: E402
 from encoder_figures import FigureError  # noqa: E402
 from ripple import BenchError  # noqa: E402
@@ -132,11 +133,14 @@ def test_clean_currents_step_ahead_of_their_edges():
     def held(time):
         return [value for point, value in points if point <= time][-1]
 
-    assert held(ripple.clock_edge(1, run.period_ns)) == run.currents[0]
-    for number in range(2, len(run.currents) + 1):
+    # each period holds its current from its CLK crossing to its latest OUT
+    # edge, and the clean 100 nA period follows a 100 nA period
+    assert run.currents[2] == run.currents[3] == 1e-7
+    for number in range(1, len(run.currents) + 1):
         crossing = ripple.clock_edge(number, run.period_ns) + 1.0
-        assert held(crossing - 1001.0) == run.currents[number - 2]
-        assert held(crossing - 990.0) == held(crossing) == run.currents[number - 1]
+        current = run.currents[number - 1]
+        assert held(crossing) == current
+        assert held(crossing + 1e3 * decks.latest_out(current)) == current
 
 
 # ----------------------------------------------------------------------------

@@ -28,7 +28,13 @@ comp_pair and comp_well) with a level-shifted PMOS input pair and output
 offset storage, datasheet doc/comparator.rst. A block file defines `BLOCK`
 instead of `CELL`; the build writes its SPICE netlist and symbol, and its
 layout is not drawn yet. The study that chose its offset cancellation is in
-study/comparator/.
+study/comparator/. `bias_ref` is the self-biased 100 nA reference with its
+start-up circuit, a block of the cells bias_core and bias_res
+(doc/bias_ref.rst). `log_encoder` holds timing_core, rows_reset, the
+comparator and the reference, with the pins VDD, VSS, CLK, IIN and OUT and
+no ideal element (doc/log_encoder.rst). Its benches (transfer, mismatch,
+supply, ripple, thermal and startup) run on its schematic until it is laid
+out, and the figures they give are in its datasheet.
 
 Devices are sized with the ACM hand equations of todas.acm, whose parameters
 (I_SH, n, V_T0, xi, A_VT and A_ISH of nfet_01v8 and pfet_01v8 at tt, ss and ff)
