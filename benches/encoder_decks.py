@@ -24,11 +24,11 @@ SWEEP = [("1u", 1e-6), ("562n", 10 ** -6.25), ("316n", 10 ** -6.5), ("178n", 10 
 TRAN_LIMIT = "10n"
 OPTIONS    = ".options reltol=1e-4"
 
-# The start-up, ripple and thermal transients start from discharged nodes
-# and skip the operating point: at -40 C the kit's resistor model gives
-# ngspice a false one (IIN near 300 V with every source at zero). The
-# transfer, mismatch and supply decks keep it, because with uic the
-# transfer at ff stopped at its second CLK edge (timestep too small).
+# Every transient starts from discharged nodes and skips the operating
+# point, because the kit's res_xhigh_po body turns negative at large
+# voltages and ngspice can settle on a false operating point with every
+# source at zero: IIN near 300 V at -40 C, and CT at -0.66 V in two of 40
+# mismatch samples at tt, whose OUT then never rose.
 START = "uic"
 
 
@@ -134,7 +134,7 @@ def sweep_deck(name, title, about):
     stop = edge(2 + len(SWEEP) + 1) - EDGE_NS / 2e3
     lines = banner(name, title, about)
     lines += sources(steps([values[0]] + values, 2))
-    lines += [".control", f"  tran 2n {stop:g}u 0 {TRAN_LIMIT}"] + half()
+    lines += [".control", f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half()
     for index, (tag, _) in enumerate(SWEEP):
         lines += period(tag, 3 + index, latency=tag in ("1u", "10n"))
 
@@ -167,7 +167,7 @@ def supply_deck():
     for case, scale in (("nom", "1"), ("low", "0.9"), ("high", "1.1")):
         if case != "nom":
             lines += [f"  alterparam scale = {scale}", "  reset"]
-        lines += [f"  tran 2n {stop:g}u 0 {TRAN_LIMIT}"] + half(scale)
+        lines += [f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half(scale)
         for index, (tag, _) in enumerate(tags):
             lines += period(f"{case}_{tag}", 2 + index)
     lines += [".endc", ".end"]

@@ -16,7 +16,7 @@ Cout   out    0     50f
 Xdut   vdd    0     clk   iin   out   log_encoder
 
 .control
-  tran 2n 42u 0 10n
+  tran 2n 42u 0 10n uic
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_nom_1u when v(clk)=$halfv rise=2
@@ -39,7 +39,7 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   print delay_nom_10n_us idd_nom_10n_ua
   alterparam scale = 0.9
   reset
-  tran 2n 42u 0 10n
+  tran 2n 42u 0 10n uic
   let half = vdd_level * 0.9 / 2
   set halfv = "$&half"
   meas tran tclk_low_1u when v(clk)=$halfv rise=2
@@ -62,7 +62,7 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   print delay_low_10n_us idd_low_10n_ua
   alterparam scale = 1.1
   reset
-  tran 2n 42u 0 10n
+  tran 2n 42u 0 10n uic
   let half = vdd_level * 1.1 / 2
   set halfv = "$&half"
   meas tran tclk_high_1u when v(clk)=$halfv rise=2

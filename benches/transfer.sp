@@ -14,7 +14,7 @@ Cout   out    0     50f
 Xdut   vdd    0     clk   iin   out   log_encoder
 
 .control
-  tran 2n 112u 0 10n
+  tran 2n 112u 0 10n uic
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_1u when v(clk)=$halfv rise=3

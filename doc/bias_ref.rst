@@ -117,7 +117,15 @@ rise with temperature is that of the nfet pair alone.
 
 .. include:: bias_ref/dc.rst
 
-5 Open Items
+5 Crossings
+===========
+
+The same bench was run once outside CI at ss and -40 C and at ff, 85 C and
+1.62 V, on the schematic of the block.
+
+.. include:: bias_ref/crossings.rst
+
+6 Open Items
 ============
 
 The layout of the block, with its deep n-well, is not drawn yet

@@ -35,7 +35,12 @@ on C3 and C3B. The storage switches of the two halves are equal, so their
 charge is common to both. A shorted dummy on the complementary phase takes
 back most of it, and the third stage, an nfet pair on a starved tail,
 compares the two halves. A pfet stage restores the full swing, and a
-starved Schmitt trigger drives the OUT NOR. OUT and the Schmitt's input
+starved Schmitt trigger drives the OUT NOR. The restore pfet is cut from
+VDD by a series pfet on EN while its output is clamped low, because the
+third stage rests low during the reset. Without that switch the restore
+pfet and the clamp drew about 36 uA for the whole 0.3 us pulse, about
+1.1 uA of the block's mean supply current (transient of the encoder at
+100 nA and tt, run outside the sign-off). OUT and the Schmitt's input
 are held low during the reset and for about 130 ns after it, until the
 stages have left their auto-zero state.
 
@@ -154,7 +159,7 @@ The figures that decided are listed below.
    * - mean supply current (uA)
      - 0.40
      - 0.40
-     - 1.12
+     - 1.11
    * - VW ripple under 100 mV VDD ripple (mV p-p)
      - 2.7
      - 1.2
@@ -223,8 +228,8 @@ signoff/pending.
 * The offset sigma of 0.72 mV from the sign-off's 40 samples has little
   margin. A draw of 40 other seeds of the same stages, before the clamp of
   the Schmitt's input was added, read 1.08 mV.
-* The delay shift under supply ripple is measured by the encoder's ripple
-  bench, which is not built yet.
+* The delay shift under supply ripple is measured on the encoder by its
+  ripple bench (doc/log_encoder.rst).
 * The common mode of the second stage's halves follows the charge left by
   the storage switches. It settles near 1 V at tt, but it is not bounded by
   a feedback, so the trip point depends on the dummy's match to the

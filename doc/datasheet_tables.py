@@ -86,6 +86,9 @@ CORNERS = ("tt", "ss", "ff")
 # blocks whose layout is not drawn yet have no area or wiring figure
 BLOCKS = {"comparator", "bias_ref", "log_encoder"}
 
+# stretch rows that the sign-off may leave unmeasured, shown as such
+MAY_MISS = {"thermal_span_change", "delay_sigma"}
+
 # a row judged against another limit at ss stands under its own name there
 AT_SS = {"comp_latency_10n": "comp_latency_10n_ss"}
 
@@ -131,6 +134,8 @@ def read_values(path):
 def value(values, row, where, digits, path):
     if (row, where) not in values and row in AT_SS and where.startswith("ss"):
         row = AT_SS[row]
+    if (row, where) not in values and row in MAY_MISS:
+        return "not measured"
     if (row, where) not in values:
         raise TableError(f"{path} holds no {row} at {where}")
     return f"{values[(row, where)]:.{digits}f}"

@@ -172,21 +172,90 @@ and ff, and a delay sigma at 100 nA of 2 % of the typical span or less.
 5 Checks by Hand
 ================
 
-(Filled from the sign-off run.)
+**Latency at 10 nA.** At tt IIN sits at 10.0 mV, and CT falls through it at
+V/(R_T C_T) = 10.0 mV / 1.19 us = 8.4 mV/us. The input coupling passes
+0.76 of that to G1, and the first stage's diode loads give a gain of 1.5,
+so the input of the second stage moves apart at 9.5 mV/us. Each half of
+the second stage is an nfet of gm 3.63 uS at 192 nA, whose drain node
+carries about 12 fF (the W 1 um L 1 um gate of the third stage, 8.9 fF,
+and the drains). The halves start the decision 124 mV apart, the level
+that the storage switches leave (todas:comparator:common_mode), and the
+third stage switches when they cross. The charge that the first stage's
+ramp must move is then C x 0.124 V = gm x 9.5 mV/us x t^2 / 2, so
+t = 0.29 us. The third stage, the restore stage and the Schmitt trigger
+took 0.16 us more in the same run, so the hand figure is 0.45 us. The
+simulation gives 0.31 us for one period at a constant 10 nA and tt
+(transient run outside the sign-off). The halves are not pure integrators,
+so the hand figure is 1.45 times the simulated one, inside the factor of 2
+that the check must catch.
+
+**Span at tt.** The delay line is ln(I0/Iin) times R_T C_T, so the span is
+R_T C_T ln(100) plus the change of the latency from 1 uA to 10 nA. In the
+sign-off run of section 4 at tt, R_T C_T fitted to the CT waveform is
+1.191 us and the latency grows from 0.184 us to 0.332 us, so the span is
+1.191 x 4.605 + 0.148 = 5.631 us by hand, against 5.635 us from the
+delays. The extracted timing core alone gives R_T C_T of 1.299 us in the
+same run (timing_tau bench), or 5.981 us times ln(100). Its CT node holds
+0.13 pF of wiring and plate edges besides the 1.17 pF drawn, which the
+schematic of the encoder lacks, so the span of the extracted encoder should
+come near 1.32 x 4.605 + 0.15 = 6.2 us at tt, the comparator's 16 fF and
+the reset switch included.
+
 
 6 Changes Made on the Netlist
 =============================
 
-The span at ff read 3.86 us with C_T of 32 units, against 4 us. R_T C_T
-fitted to the CT waveform read 0.81 us at ff on the schematic, which lacks
-the 0.12 pF of wiring that extraction adds. C_T was raised to 34 units
-(1.17 pF), which moved the span at ff to 4.10 us and the 10 nA delay at ss
-from 8.26 us to 8.71 us (signoff sim of the transfer bench at ss and ff).
-R_T was not raised, because IIN reaches 1.35 V at ss and -40 C already and
-the comparator's input range ends at 1.4 V.
+Three rows or budgets were missed by the first runs of the benches on the
+netlist, and the circuit or the bench was mended as listed below. Each
+figure comes from a `signoff sim` run of the bench named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miss
+     - Cause
+     - Change
+     - Result
+   * - span 3.86 us at ff (transfer)
+     - R_T C_T fitted to CT read 0.81 us at ff. The schematic lacks the
+       0.12 pF of wiring that extraction adds to CT.
+     - C_T raised from 32 to 34 units (1.17 pF drawn)
+     - span 4.10 us at ff; the 10 nA delay at ss moved from 8.26 us to
+       8.71 us
+   * - supply current 2.7 to 3.0 uA, against the plan's budget of 1.2 uA
+       (transfer)
+     - During each reset the comparator's restore pfet, whose gate rests
+       low, drew about 36 uA against the clamp on EN.
+     - a series pfet on EN cuts the restore pfet from VDD while the clamp
+       holds its output
+     - 1.9 uA at ff
+   * - ripple shift 1.006 % at ss (ripple)
+     - The clean 100 nA period followed a 1 uA period, and Iin stepped
+       only 1 us ahead of its CLK edge. The comparator takes IIN in during
+       the reset, and at ss such a step gave a delay 17 ns shorter than a
+       step 4 us ahead, which read as part of the ripple shift.
+     - Iin now steps 1.5 us after the latest OUT edge of the period before
+       (a bound over the corners) and at least 1 us before its own edge, in
+       every bench, and the clean 100 nA period of the ripple bench follows
+       a 100 nA period.
+     - see section 4
+
+R_T was not raised for the span at ff, because IIN reaches 1.35 V at ss and
+-40 C already and the comparator's input range ends at 1.4 V.
 
 7 Open Items
 ============
 
-The block is not laid out, so every row is judged on the schematic, and
-the pending rows encoder:spec:ROW hold the extracted items.
+The items below are not met or not measured yet, and are listed in
+signoff/pending.
+
+* The block is not laid out, so every row is judged on the schematic, and
+  the extracted item of each binding row is pending (encoder:spec:ROW).
+  The area row and the Verilog-A model's error row have no figure yet.
+* With the resistors scaled by the card's coefficients, the 10 nA edge at
+  ss and -40 C leaves the period, so the thermal bench has no span change
+  at ss (todas:encoder:thermal_ss). The scaled span change at tt and ff is
+  far above the stretch row's 10 %, as the plan foresaw for xhigh_po alone.
+* The supply current stays above the plan's budget of 1.2 uA
+  (todas:encoder:supply_budget), inside the specification's 4 uA.
+* The crossings of the encoder are not run yet (todas:crossings:log_encoder).

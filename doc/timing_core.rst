@@ -9,13 +9,13 @@ timing_core holds the passives that set the encoder's delay. C_T is charged
 to VDD during reset and then discharges through R_T to VSS, so its voltage
 falls with the time constant R_T C_T. The input current flows through R_REP,
 a replica of R_T, so the comparator can compare the two resistor voltages.
-R_T and R_REP are 1.0 MOhm each and C_T is 1.10 pF drawn.
+R_T and R_REP are 1.0 MOhm each and C_T is 1.17 pF drawn.
 
 Each resistor is a chain of 16 res_xhigh_po segments of W 0.69 um and
 L 19.815 um in series. The 32 segments stand in two rows of ABBA columns
 (ABBAABBAABBAABBA) inside a ring of dummy segments on VSS, so the two chains
-share one centroid and see the same surroundings. C_T is 32 cap_mim_m3_1
-units of 4.0 um by 4.0 um in parallel, in two rows of 16 with a ring of dummy
+share one centroid and see the same surroundings. C_T is 34 cap_mim_m3_1
+units of 4.0 um by 4.0 um in parallel, in two rows of 17 with a ring of dummy
 units on VSS. The MiM array is drawn over the resistor array, turned a
 quarter so that its rows run along the resistor columns, with its met3 bottom
 plates on VSS as one sheet between the resistors and the top plates of C_T.
@@ -90,23 +90,23 @@ each side plus 0.15 um), with its mismatch coefficients.
      - 16 x (2000 x 19.756 / 0.634 + 2 x 92.1) ohm
      - 0.9996 and 0.9998
    * - C_T (pF)
-     - 1.102
-     - 32 x 2 fF/um2 x 4.15 um x 4.15 um
+     - 1.171
+     - 34 x 2 fF/um2 x 4.15 um x 4.15 um
      - 
    * - R_T C_T (us)
-     - 1.102
+     - 1.171
      - without the node's parasitics
-     - 1.225
+     - 1.299
    * - CT node capacitance (pF)
-     - 1.102 plus parasitics
+     - 1.171 plus parasitics
      - C_T alone
-     - 1.225
+     - 1.299
    * - R_T over R_REP sigma (%)
      - 0.444
      - sqrt(2) x 4.64 % / sqrt(0.69 x 19.815 um2) / sqrt(16)
-     - 0.401 (40 samples)
+     - 0.500 (40 samples)
 
-The CT node carries 0.12 pF besides C_T in the extracted netlist: the
+The CT node carries 0.13 pF besides C_T in the extracted netlist: the
 wiring and plate edges of the MiM array (a Magic extraction of the cell
 alone gives 101 fF from CT to VSS) and the resistor chain's own capacitance
 to the substrate. The plan allows 0.1 pF for every parasitic of the node,
@@ -114,12 +114,13 @@ with the comparator gate and the reset switch still to come, so the node is
 over its budget already. This is listed as todas:case:ct_parasitics; the
 input pair's capacitance (doc/pair_p_input.rst) adds to the same node.
 
-Over the corners the time constant runs from 0.90 us at ff to 1.62 us at ss.
-The plan's corner table takes 0.91 us and 1.54 us with 1.2 pF on the node.
-At ss the resistors read 1.15 MOhm, so I0 is 1.57 uA, and the 10 nA delay
-becomes about 0.26 us of reset, 1.62 us x ln(157) = 8.19 us of discharge and
-up to 0.4 us of latency, 8.85 us in all, inside the 10 us period with less
-margin than the plan's 8.4 us.
+Over the corners the time constant runs from 0.95 us at ff to 1.72 us at ss,
+after C_T was raised from 32 to 34 units to hold the encoder's span at ff
+(doc/log_encoder.rst, section 6). The plan's corner table takes 0.95 us and
+1.71 us on the extracted node. At ss the resistors read 1.15 MOhm, so I0 is
+1.57 uA, and the 10 nA delay becomes about 0.26 us of reset,
+1.72 us x ln(157) = 8.69 us of discharge and up to 0.4 us of latency,
+9.35 us in all, inside the 10 us period with 0.65 us of margin.
 
 6 Crossings
 ===========

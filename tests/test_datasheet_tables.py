@@ -186,3 +186,19 @@ def test_row_of_one_corner_leaves_the_others_blank(tmp_path):
         tables.CELLS["log_encoder"] = saved
     body = "\n".join(lines).split("* - cold")[1]
     assert body.split() == ["-", "-", "3.900", "-"]
+
+
+def test_stretch_row_left_unmeasured_says_so(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"span,{corner},5.6,us,schematic\n" for corner in ("tt", "ss", "ff")))
+    (tmp_path / "report.json").write_text(json.dumps({"figures": {}}))
+    saved = tables.CELLS["log_encoder"]
+    tables.CELLS["log_encoder"] = [("thermal_span_change", "change", 1), ("span", "span", 2)]
+    try:
+        text = "\n".join(tables.dc_table("log_encoder", tmp_path / "values.csv", tmp_path / "report.json", "run"))
+        tables.CELLS["log_encoder"] = [("linearity", "linearity", 2)]
+        with pytest.raises(tables.TableError):
+            tables.dc_table("log_encoder", tmp_path / "values.csv", tmp_path / "report.json", "run")
+    finally:
+        tables.CELLS["log_encoder"] = saved
+    assert "not measured" in text and "5.60" in text

@@ -25,7 +25,7 @@ HIGH_V    = 1.8
 EDGE_S    = 2e-9
 TIMEOUT_S = 60
 
-# points of known.raw: time, v(clk), v(out)
+# points of known.txt: time, v(clk), v(out)
 KNOWN = np.array([
     [0.0,      0.0, 0.0],
     [2.000e-6, 0.0, 0.0],
@@ -70,8 +70,8 @@ def check(found, expected):
 
 
 def binary_copy(path, table, cut=0):
-    """known.raw as a binary raw file, its last cut bytes dropped."""
-    header = (CASES / "known.raw").read_text().split("Values:\n")[0]
+    """known.txt as a binary raw file, its last cut bytes dropped."""
+    header = (CASES / "known.txt").read_text().split("Values:\n")[0]
     data = np.asarray(table, dtype="<f8").tobytes()
     path.write_bytes((header + "Binary:\n").encode() + data[:len(data) - cut])
     return path
@@ -119,7 +119,7 @@ def test_time_must_increase():
 # ----------------------------------------------------------------------------
 
 def test_known_ascii_delay():
-    plot, = delays.read_raw(CASES / "known.raw")
+    plot, = delays.read_raw(CASES / "known.txt")
     assert (plot.name, plot.variables) == ("Transient Analysis", ["time", "v(clk)", "v(out)"])
     assert np.array_equal(np.column_stack(plot.columns), KNOWN)
 
@@ -131,7 +131,7 @@ def test_known_ascii_delay():
 
 
 def test_binary_copy_reads_the_same(tmp_path):
-    plot, = delays.read_raw(binary_copy(tmp_path / "known.raw", KNOWN))
+    plot, = delays.read_raw(binary_copy(tmp_path / "known.txt", KNOWN))
     assert np.array_equal(np.column_stack(plot.columns), KNOWN)
 
 
@@ -140,10 +140,10 @@ def test_binary_copy_reads_the_same(tmp_path):
     ("empty.raw", "empty raw file"),
     ("blank.raw", "blank raw file"),
     ("truncated.raw", r"truncated: 160 bytes of data, 168 expected"),
-    ("garbled_header.raw", r"garbled_header.raw:5: cannot parse header line"),
-    ("garbled_value.raw", r"garbled_value.raw:29: .* v\(out\) at point 4 is not a number"),
-    ("short_values.raw", r"short_values.raw:26: .* point index 4 expected"),
-    ("complex.raw", r"complex.raw:3: .* is complex"),
+    ("garbled_header.txt", r"garbled_header.txt:5: cannot parse header line"),
+    ("garbled_value.txt", r"garbled_value.txt:29: .* v\(out\) at point 4 is not a number"),
+    ("short_values.txt", r"short_values.txt:26: .* point index 4 expected"),
+    ("complex.txt", r"complex.txt:3: .* is complex"),
 ])
 def test_bad_raw_file_is_refused(tmp_path, case, message):
     path = CASES / case
@@ -159,17 +159,17 @@ def test_bad_raw_file_is_refused(tmp_path, case, message):
 
 
 def test_plot_without_time_is_refused():
-    plot, = delays.read_raw(CASES / "no_time.raw")
+    plot, = delays.read_raw(CASES / "no_time.txt")
     with pytest.raises(RawError, match="no time vector"):
         delays.plot_delays(plot, LEVEL_V)
 
 
 def test_command_line():
-    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "known.raw"), "--level", "0.9"],
+    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "known.txt"), "--level", "0.9"],
                           capture_output=True, text=True, timeout=TIMEOUT_S)
     assert (done.returncode, done.stdout) == (0, "period 1 clk_us 2.001000 delay_us 3.299000\n")
 
-    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "garbled_header.raw"), "--level", "0.9"],
+    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "garbled_header.txt"), "--level", "0.9"],
                           capture_output=True, text=True, timeout=TIMEOUT_S)
     assert done.returncode == 1
     assert done.stdout.startswith("FAIL: ") and "cannot parse header line" in done.stdout
