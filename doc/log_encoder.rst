@@ -259,3 +259,8 @@ signoff/pending.
 * The supply current stays above the plan's budget of 1.2 uA
   (todas:encoder:supply_budget), inside the specification's 4 uA.
 * The crossings of the encoder are not run yet (todas:crossings:log_encoder).
+* In the mismatch bench at tt, one of the 40 samples (seed 1) leaves CT at
+  -0.66 V from its second period on, and OUT never rises again, so the
+  delay sigma and the per-sample rows have no figure
+  (todas:encoder:mismatch_false_state). Starting every transient from
+  discharged nodes mended two such samples of an earlier run, not this one.
