@@ -94,11 +94,13 @@ define comparator_datasheet
 	  --values "ff, 85 C, 1.62 V::ff temp=85.0 vdd=1.62::build/crossings/comparator_hot_low/spec/values.csv"
 endef
 
-# the encoder's schematic column, from the sign-off run alone; its crossings
-# are not run yet
+# the encoder's schematic column and the CPU time of each bench, from the
+# sign-off run alone; its crossings are not run yet
 define encoder_datasheet
 	$(TABLES) dc --cell log_encoder --values $(SIGNOFF)/spec/values.csv --report $(SIGNOFF)/report.json \
 	  --command "signoff run signoff/encoder.toml" --out doc/log_encoder/schematic.rst
+	$(TABLES) costs --signoff $(SIGNOFF) --report $(SIGNOFF)/report.json \
+	  --command "signoff run signoff/encoder.toml" --out doc/log_encoder/costs.rst
 endef
 
 datasheets: signoff

@@ -29,5 +29,6 @@ Xdut   vdd    0     vbn   vbp   bias_ref
   meas tran vbn_v find v(vbn) at=19u
   meas tran vbp_v find v(vbp) at=19u
   print iref_na iref_p_na idd_na startup_us vbn_v vbp_v
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

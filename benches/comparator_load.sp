@@ -45,5 +45,6 @@ Xdut   vdd    0     ct    iin   rstb  vbn   vbp   out   comparator
   let cload_max_ff = vecmax(loads)
   print cload_1v5_ff cload_1v0_ff cload_0v8_ff cload_0v5_ff cload_0v3_ff cload_0v1_ff cload_0v01_ff
   print cload_max_ff
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

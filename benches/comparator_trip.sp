@@ -21,7 +21,8 @@ Xdut   vddc   0     ct    iin   rstb  vbn   vbp   out   comparator
 
 .control
   * one reset an input current, from the first CLK edge at 2 us; the clock
-  * period is 20 us, so that the 5 nA crossing at ss falls inside it
+  * period is 20 us, so that the 5 nA crossing at ss falls inside it. Each
+  * transient stops at least 0.9 us after its OUT edge at ss
   alter Iin dc = 5n
   tran 2n 15u
   let half = vecmax(v(vdd)) / 2
@@ -34,7 +35,7 @@ Xdut   vddc   0     ct    iin   rstb  vbn   vbp   out   comparator
   print latency_5n_us delay_5n_us
 
   alter Iin dc = 10n
-  tran 2n 14u
+  tran 2n 12.5u
   let half = vecmax(v(vdd)) / 2
   set halfv = $&half
   meas tran tclk when v(clk)=$halfv rise=1
@@ -55,7 +56,7 @@ Xdut   vddc   0     ct    iin   rstb  vbn   vbp   out   comparator
   print idd_ua
 
   alter Iin dc = 100n
-  tran 2n 11.9u
+  tran 2n 9u
   let half = vecmax(v(vdd)) / 2
   set halfv = $&half
   meas tran tclk when v(clk)=$halfv rise=1
@@ -66,7 +67,7 @@ Xdut   vddc   0     ct    iin   rstb  vbn   vbp   out   comparator
   print latency_100n_us delay_100n_us
 
   alter Iin dc = 1u
-  tran 2n 11.9u
+  tran 2n 5u
   let half = vecmax(v(vdd)) / 2
   set halfv = $&half
   meas tran tclk when v(clk)=$halfv rise=1
@@ -77,7 +78,7 @@ Xdut   vddc   0     ct    iin   rstb  vbn   vbp   out   comparator
   print latency_1u_us delay_1u_us
 
   alter Iin dc = 1.4u
-  tran 2n 11.9u
+  tran 2n 5u
   let half = vecmax(v(vdd)) / 2
   set halfv = $&half
   meas tran tclk when v(clk)=$halfv rise=1
@@ -86,5 +87,6 @@ Xdut   vddc   0     ct    iin   rstb  vbn   vbp   out   comparator
   let latency_1u4_us = (tout - tcross) * 1e6
   let delay_1u4_us = (tout - tclk) * 1e6
   print latency_1u4_us delay_1u4_us
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

@@ -21,7 +21,7 @@ Cout   out    0     50f
 Xdut   vdd    0     ct    iin   rstb  vbn   vbp   out   comparator
 
 .control
-  tran 1n 21u
+  tran 2n 21u
   meas tran vw_max max v(xdut.vw) from=20u to=21u
   meas tran vw_min min v(xdut.vw) from=20u to=21u
   meas tran vw_avg avg v(xdut.vw) from=20u to=21u
@@ -29,5 +29,6 @@ Xdut   vdd    0     ct    iin   rstb  vbn   vbp   out   comparator
   let vw_ripple_mv = (vw_max - vw_min) * 1e3
   let vw_drop_mv = (vdd_avg - vw_avg) * 1e3
   print vw_ripple_mv vw_drop_mv
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

@@ -22,7 +22,12 @@ SWEEP = [("1u", 1e-6), ("562n", 10 ** -6.25), ("316n", 10 ** -6.5), ("178n", 10 
 # limit at tt and ss and within 26 ns at ff and 10 nA, in about a third of
 # the run time of a 2 ns limit.
 TRAN_LIMIT = "10n"
-OPTIONS    = ".options reltol=1e-4"
+OPTIONS    = ".options reltol=1e-4 method=gear"
+
+# The 10 ms ramp runs at a 1 us step limit. At tt its delays came within
+# 60 ns of a 100 ns limit, in a fifth of the CPU time; the rows only ask
+# for an edge inside the period.
+SLOW_LIMIT = "1u"
 
 # Every transient starts from discharged nodes and skips the operating
 # point, because the kit's res_xhigh_po body turns negative at large
@@ -30,6 +35,28 @@ OPTIONS    = ".options reltol=1e-4"
 # source at zero: IIN near 300 V at -40 C, and CT at -0.66 V in two of 40
 # mismatch samples at tt, whose OUT then never rose.
 START = "uic"
+
+
+# Inner nodes of R_REP. The kit's res_xhigh_po body falls to zero resistance
+# at about 147 V across a segment, and one bad step can throw these nodes
+# onto that branch, a false state that no silicon reaches; each bench prints
+# their range so that its post script can void such a run.
+RREP_NODES = [f"xdut.xcore.rrep_{index}" for index in range(1, 16)]
+RREP_MARGIN_V = 0.5
+
+# Each run prints its own CPU time last, for the bench table of the datasheet
+CPU_TIME = "  shell sh $ROOT/benches/run_cpu.sh"
+
+# Every transient integrates with gear. The trapezoidal rule, which the
+# benches used before, rings on the stiff inner nodes of the resistor
+# chains: in about one run in twenty-five it threw R_REP onto the negative
+# branch of the kit's res_xhigh_po body or stopped with "Timestep too
+# small". A run whose R_REP nodes still leave -0.5 V to VDD + 0.5 V is run
+# once more with the trapezoidal rule, and the post script voids it if
+# they leave again.
+PRIMARY  = "method=gear"
+FALLBACK = "method=trap"
+FALLBACK_REASON = "false state"
 
 
 def edge(number):
@@ -124,22 +151,67 @@ def half(scale="1"):
     return [f"  let half = vdd_level{factor} / 2", '  set halfv = "$&half"']
 
 
+def rrep_probe(tag=""):
+    """Highest and lowest voltage on the inner nodes of R_REP over the last transient."""
+    suffix = f"_{tag}" if tag else ""
+    high, low = f"rrep_high{suffix}_v", f"rrep_low{suffix}_v"
+    first, *rest = RREP_NODES
+    numbers = " ".join(node.rsplit("_", 1)[1] for node in rest)
+    stem = first.rsplit("_", 1)[0]
+    return [f"  let {high} = vecmax(v({first}))",
+            f"  let {low} = vecmin(v({first}))",
+            f"  foreach node {numbers}",
+            f"    let node_high = vecmax(v({stem}_$node))",
+            f"    let node_low = vecmin(v({stem}_$node))",
+            f"    if node_high > {high}",
+            f"      let {high} = node_high",
+            "    end",
+            f"    if node_low < {low}",
+            f"      let {low} = node_low",
+            "    end",
+            "  end"]
+
+
+def transient(stop, limit=TRAN_LIMIT, tag="", scale="1"):
+    """A transient to stop, run again with the fallback method if R_REP left its band.
+
+    stop is an ngspice time ("112u"). The lines leave the probe's range
+    printed, and the trapezoidal method set again for what follows.
+    """
+    suffix = f"_{tag}" if tag else ""
+    high, low = f"rrep_high{suffix}_v", f"rrep_low{suffix}_v"
+    supply = "vdd_level" if scale == "1" else f"vdd_level * {scale}"
+    run = f"  tran 2n {stop} 0 {limit} {START}"
+    lines = [run] + rrep_probe(tag)
+    lines += [f"  let rrep_ceiling = {supply} + {RREP_MARGIN_V:g}",
+              f"  if {high} > rrep_ceiling | {low} < -{RREP_MARGIN_V:g}",
+              f'    echo "note: R_REP left its band ({FALLBACK_REASON}), run again with {FALLBACK}"',
+              f"    option {FALLBACK}",
+              "  " + run]
+    lines += ["  " + line for line in rrep_probe(tag)]
+    lines += [f"    option {PRIMARY}",
+              "  end",
+              f"  print {high} {low}"]
+    return lines
+
+
 # ----------------------------------------------------------------------------
 #  Benches
 # ----------------------------------------------------------------------------
 
-def sweep_deck(name, title, about):
-    """Two start-up periods at 1 uA, then one period at each current of the sweep."""
+def sweep_deck(name, title, about, startup=2):
+    """Start-up periods at 1 uA, then one period at each current of the sweep."""
     values = [value for _, value in SWEEP]
-    stop = edge(2 + len(SWEEP) + 1) - EDGE_NS / 2e3
+    first = startup + 1
+    stop = edge(first + len(SWEEP)) - EDGE_NS / 2e3
     lines = banner(name, title, about)
-    lines += sources(steps([values[0]] + values, 2))
-    lines += [".control", f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half()
+    lines += sources(steps([values[0]] + values, startup))
+    lines += [".control"] + transient(f"{stop:g}u") + half()
     for index, (tag, _) in enumerate(SWEEP):
-        lines += period(tag, 3 + index, latency=tag in ("1u", "10n"))
+        lines += period(tag, first + index, latency=tag in ("1u", "10n"))
 
     # R_T C_T and V0 from the CT waveform of the 10 nA period
-    start = edge(3 + len(SWEEP) - 1)
+    start = edge(first + len(SWEEP) - 1)
     lines += [f"  meas tran rstb_10n when v(xdut.rstb)=$halfv rise=1 from={start:.3f}u",
               f"  meas tran vct_a find v(xdut.ct) at={start + 1.5:.3f}u",
               f"  meas tran vct_b find v(xdut.ct) at={start + 4.5:.3f}u",
@@ -148,6 +220,7 @@ def sweep_deck(name, title, about):
               f"  let rst_ns = (rstb_10n - {start:.3f}e-6) * 1e9",
               "  print tau_us v0_v rst_ns",
               f"  write {name}.raw v(clk) v(out)",
+              CPU_TIME,
               ".endc",
               ".end"]
     return lines
@@ -167,10 +240,10 @@ def supply_deck():
     for case, scale in (("nom", "1"), ("low", "0.9"), ("high", "1.1")):
         if case != "nom":
             lines += [f"  alterparam scale = {scale}", "  reset"]
-        lines += [f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}"] + half(scale)
+        lines += transient(f"{stop:g}u", tag=case, scale=scale) + half(scale)
         for index, (tag, _) in enumerate(tags):
             lines += period(f"{case}_{tag}", 2 + index)
-    lines += [".endc", ".end"]
+    lines += [CPU_TIME, ".endc", ".end"]
     return lines
 
 
@@ -192,12 +265,12 @@ def startup_deck():
               "Xdut   vdd    0     clk   iin   out   log_encoder",
               "",
               ".control"]
-    for case, ramp, limit in (("fast", 1e-6, TRAN_LIMIT), ("slow", 10e-3, "100n")):
+    for case, ramp, limit in (("fast", 1e-6, TRAN_LIMIT), ("slow", 10e-3, SLOW_LIMIT)):
         begin = ramp * 1e6 + 1.0 + EDGE_NS / 2e3
         if case == "slow":
-            # 10 ms at a 10 ns limit is a million steps; the ramp holds no edge
+            # the ramp holds no edge, so the limit stays long through it
             lines += ["  alterparam ramp = 10m", "  reset"]
-        lines += [f"  tran 2n {begin + 2 * PERIOD:.3f}u 0 {limit} {START}"] + half()
+        lines += transient(f"{begin + 2 * PERIOD:.3f}u", limit, tag=case) + half()
         for number in (1, 2):
             start, end = begin + (number - 1) * PERIOD, begin + number * PERIOD
             tag = f"{case}{number}"
@@ -206,7 +279,7 @@ def startup_deck():
                       f"to={end - 0.001:.3f}u",
                       f"  let startup_{tag}_us = (tout_{tag} - tclk_{tag}) * 1e6",
                       f"  print startup_{tag}_us"]
-    lines += [".endc", ".end"]
+    lines += [CPU_TIME, ".endc", ".end"]
     return lines
 
 
@@ -214,7 +287,7 @@ DECKS = {
     "transfer": lambda: sweep_deck("transfer", "transfer bench",
                                    "Delay against Iin from 10 nA to 1 uA"),
     "mismatch": lambda: sweep_deck("mismatch", "mismatch bench, one sample a run",
-                                   "Transfer stimulus under device mismatch"),
+                                   "Transfer stimulus under device mismatch", startup=1),
     "supply":   supply_deck,
     "startup":  startup_deck,
 }

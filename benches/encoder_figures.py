@@ -19,6 +19,15 @@ PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$")
 # CLK edge number of the first measured period of the sweep
 FIRST_MEASURED = 3
 
+# A run is void when an inner node of R_REP leaves -0.5 V to VDD + 0.5 V
+RREP_MARGIN_V = 0.5
+
+# Supply of each transient of a bench, as a share of VDD, by probe tag
+SUPPLIES = {"transfer": {"": 1.0},
+            "mismatch": {"": 1.0},
+            "supply":   {"nom": 1.0, "low": 0.9, "high": 1.1},
+            "startup":  {"fast": 1.0, "slow": 1.0}}
+
 
 class FigureError(Exception):
     pass
@@ -49,6 +58,29 @@ def need(values, *names):
     if missing:
         raise FigureError(f"not printed: {', '.join(missing)}")
     return [values[name] for name in names]
+
+
+# ----------------------------------------------------------------------------
+#  False state
+# ----------------------------------------------------------------------------
+
+def check_rrep(values, supplies):
+    """FigureError naming the false state where an R_REP node left its band.
+
+    supplies maps each probe tag of the bench to the supply (V) of its
+    transient; every tag must have printed its highest and lowest voltage.
+    """
+    for tag, supply in supplies.items():
+        suffix = f"_{tag}" if tag else ""
+        high, low = need(values, f"rrep_high{suffix}_v", f"rrep_low{suffix}_v")
+        ceiling = supply + RREP_MARGIN_V
+        if high > ceiling or low < -RREP_MARGIN_V:
+            worst = high if high > ceiling else low
+            raise FigureError(f"false state: an inner node of R_REP reached {worst:.4g} V"
+                              + (f" in the {tag} transient" if tag else "")
+                              + f", outside {-RREP_MARGIN_V:g} V to {ceiling:.3g} V (VDD + "
+                              f"{RREP_MARGIN_V:g} V); the kit's res_xhigh_po body turns negative "
+                              "there, so the run is void")
 
 
 # ----------------------------------------------------------------------------
@@ -148,28 +180,40 @@ def supply(values):
 #  Command line
 # ----------------------------------------------------------------------------
 
+def supply_voltage(environ=os.environ):
+    text = environ.get("SIGNOFF_VDD")
+    if not text:
+        raise FigureError("no supply voltage: SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise FigureError(f"SIGNOFF_VDD is {text!r}, not a voltage") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise FigureError(f"SIGNOFF_VDD is {text!r}, not a positive voltage")
+    return vdd
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) != 1 or argv[0] not in ("transfer", "mismatch", "supply"):
-            raise FigureError("usage: encoder_figures.py transfer|mismatch|supply")
+        if len(argv) != 1 or argv[0] not in SUPPLIES:
+            raise FigureError(f"usage: encoder_figures.py {'|'.join(SUPPLIES)}")
         bench = argv[0]
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         log = folder / "run.log"
         if not log.is_file():
             raise FigureError(f"{log} does not exist")
         values = printed(log.read_text(errors="replace"))
+        vdd = supply_voltage()
+        check_rrep(values, {tag: share * vdd for tag, share in SUPPLIES[bench].items()})
         if bench == "transfer":
-            level = need(values, "vdd_level")[0] / 2 if "vdd_level" in values else None
-            if level is None:
-                level = float(os.environ.get("SIGNOFF_VDD", "nan")) / 2
-            if not math.isfinite(level):
-                raise FigureError("no supply voltage: SIGNOFF_VDD is not set")
-            figures = transfer(values, folder / "transfer.raw", level)
+            figures = transfer(values, folder / "transfer.raw", vdd / 2)
         elif bench == "mismatch":
             figures = mismatch(values)
-        else:
+        elif bench == "supply":
             figures = supply(values)
+        else:
+            figures = {}
     except (FigureError, raw_delays.RawError) as error:
         print(f"FAIL: {error}")
         return 1

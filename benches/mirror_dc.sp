@@ -32,5 +32,6 @@ Xdut  in   out  0    mirror_n_1to1
   let iout_high = -i(Vout)
   let rout_mohm = 0.1 / (iout_high - $ilow) / 1e6
   print rout_mohm
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

@@ -18,5 +18,6 @@ Xdut  vdd   in   out1  out2  0    mirror_p_bias
   print out1_error_pct
   print out2_error_pct
   print vsg_v
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

@@ -24,5 +24,6 @@ Xdut   inp   inn  outp outn tail 0 pair_p_input
   ac lin 1 1e6 1e6
   let cin_ff = abs(imag(i(Vdp))) / (2 * pi * 1e6) * 1e15
   print cin_ff
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

@@ -12,7 +12,7 @@ Vct    ct     0     {vdd-0.01}
 Xdut   vdd    0     clk  vbn  ct   rstb  rows_reset
 
 .control
-  tran 1n 12u
+  tran 1n 2u
 
   * on-resistance 100 ns into the pulse, 10 mV across the switch
   meas tran switch_current find i(Vct) at=1.1u
@@ -26,5 +26,6 @@ Xdut   vdd    0     clk  vbn  ct   rstb  rows_reset
   meas tran rstb_rise when v(rstb)=$halfv rise=1 from=1u
   let rst_width_ns = (rstb_rise - rstb_fall) * 1e9
   print rst_width_ns
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

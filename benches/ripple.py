@@ -13,8 +13,9 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import delays as raw_delays  # noqa: E402
-from encoder_decks import EDGE_NS, FIRST, OPTIONS, PERIOD, START, TRAN_LIMIT, steps  # noqa: E402
-from encoder_figures import FigureError  # noqa: E402
+from encoder_decks import (CPU_TIME, EDGE_NS, FALLBACK, FIRST, OPTIONS, PERIOD, steps,  # noqa: E402
+                           transient)
+from encoder_figures import FigureError, check_rrep, need, printed  # noqa: E402
 
 # Ripple in series with the supply, starting after the VDD ramp
 RIPPLE_NS   = 50.0
@@ -27,6 +28,17 @@ COARSE_STEP_NS = RIPPLE_NS / COARSE_STEPS
 FINE_STEP_NS   = RIPPLE_NS / 64
 FINE_REACH     = 4
 
+# Most measured phases of one transient, each transient with its own
+# start-up period: the coarse parts run 7, 6 and 6 periods, the fine ones 6
+# and 5
+COARSE_PART = 6
+FINE_PART   = 5
+
+# Transients run two at a time. The sign-off gives the command one core, and
+# a coarse part took 340 s of CPU with 20 runs on the 8 cores against 105 s
+# alone.
+PARALLEL = 2
+
 # Clock, in ns
 FIRST_NS  = FIRST * 1e3
 PERIOD_NS = PERIOD * 1e3
@@ -38,7 +50,12 @@ CLEAN_CURRENTS = [1e-6, 1e-6, 1e-7, 1e-7, 1e-8]
 
 # A guard against a hung ngspice, never a limit of the design
 TIMEOUT_S = 3600
-PARALLEL  = 2
+
+# Run CPU time script, named by its full path in each deck
+RUN_CPU = HERE / "run_cpu.sh"
+
+# Echoed by a transient that was run again with the fallback method
+RETRIED = re.compile(r"^\s*note: R_REP left its band", re.M)
 
 
 class BenchError(Exception):
@@ -83,8 +100,9 @@ def ripple_start(wanted_ns, edge_ns, ripple_ns=RIPPLE_NS, earliest_ns=RIPPLE_FRO
 class Pass:
     """One transient: a start-up period, then measured periods at a lengthened clock."""
 
-    def __init__(self, name, about, currents, period_ns, first_phase_ns, amplitude):
+    def __init__(self, name, heading, about, currents, period_ns, first_phase_ns, amplitude):
         self.name = name
+        self.heading = heading
         self.about = about
         self.currents = currents
         self.period_ns = period_ns
@@ -105,22 +123,44 @@ class Pass:
                 for number in range(2, self.edges + 1)]
 
 
+def part_sizes(count, largest):
+    """Sizes of the fewest parts of at most largest phases that hold count phases, as even as can be."""
+    if count < 1 or largest < 1:
+        raise BenchError(f"cannot split {count} phases into parts of {largest}")
+    parts = -(-count // largest)
+    return [count // parts + (index < count % parts) for index in range(parts)]
+
+
+def split(kind, about, phases_ns, period_ns, largest):
+    """Rippled 100 nA passes that measure phases_ns in order, each after its own start-up period.
+
+    Each phase must follow the one before it by the clock period modulo the
+    ripple period, as coarse_phases() and fine_phases() do.
+    """
+    passes, first = [], 0
+    sizes = part_sizes(len(phases_ns), largest)
+    for number, size in enumerate(sizes, 1):
+        passes.append(Pass(f"ripple_{kind}_{number}", f"{kind} pass, part {number} of {len(sizes)}",
+                           about, [CURRENT_TEST] * (size + 1), period_ns, phases_ns[first], RIPPLE_V))
+        first += size
+    return passes
+
+
 def clean_pass():
     # A ripple source of zero amplitude keeps the breakpoints, and so the time
     # steps, of the rippled runs, to avoid reading a step change as a shift.
-    return Pass("ripple_clean", "Clean delays at 1 uA, 100 nA and 10 nA", CLEAN_CURRENTS,
-                PERIOD_NS + COARSE_STEP_NS, 0.0, 0.0)
+    return Pass("ripple_clean", "clean pass", "Clean delays at 1 uA, 100 nA and 10 nA",
+                CLEAN_CURRENTS, PERIOD_NS + COARSE_STEP_NS, 0.0, 0.0)
 
 
-def coarse_pass():
-    return Pass("ripple_coarse", "100 nA delay at 16 ripple phases", [CURRENT_TEST] * (COARSE_STEPS + 1),
-                PERIOD_NS + COARSE_STEP_NS, 0.0, RIPPLE_V)
+def coarse_passes():
+    return split("coarse", "100 nA delay at the coarse ripple phases", coarse_phases(),
+                 PERIOD_NS + COARSE_STEP_NS, COARSE_PART)
 
 
-def fine_pass(worst_ns):
-    first = (worst_ns - FINE_REACH * FINE_STEP_NS) % RIPPLE_NS
-    return Pass("ripple_fine", "100 nA delay at 9 phases round the worst",
-                [CURRENT_TEST] * (2 * FINE_REACH + 2), PERIOD_NS + FINE_STEP_NS, first, RIPPLE_V)
+def fine_passes(worst_ns):
+    return split("fine", "100 nA delay at the fine phases round the worst", fine_phases(worst_ns),
+                 PERIOD_NS + FINE_STEP_NS, FINE_PART)
 
 
 # ----------------------------------------------------------------------------
@@ -145,15 +185,24 @@ def current_source(currents, period_ns):
     return steps(currents, 1, clock=lambda number: (clock_edge(number, period_ns) + EDGE_NS / 2) / 1e3)
 
 
+def cpu_line():
+    """The CPU time line of the deck benches, with run_cpu.sh at its own path."""
+    stem = "$ROOT/benches/run_cpu.sh"
+    if stem not in CPU_TIME:
+        raise BenchError(f"cannot place run_cpu.sh in {CPU_TIME.strip()!r}")
+    return CPU_TIME.replace(stem, str(RUN_CPU))
+
+
 def deck(run, header, netlist):
     ripple_high = RIPPLE_NS / 2 - EDGE_NS
     clock_high = run.period_ns / 2 - EDGE_NS
     level = f"{run.amplitude:g}"
     low = f"-{level}" if run.amplitude else level
-    lines = title(run.name, "ripple.py", f"ripple bench, {run.name.split('_')[1]} pass", run.about)
+    lines = title(run.name, "ripple.py", f"ripple bench, {run.heading}", run.about)
     lines += [f".include {header}",
               f".include {netlist}",
               OPTIONS,
+              ".csparam vdd_level = {vdd}",
               "",
               "Vdd    vdd_in 0      pwl(0 0 0.5u {vdd})",
               f"Vrip   vdd    vdd_in pulse({low} {level} {ns(run.ripple_start_ns)} {EDGE_NS:g}n "
@@ -165,9 +214,10 @@ def deck(run, header, netlist):
               "Cout   out    0      50f",
               "Xdut   vdd    0      clk   iin   out   log_encoder",
               "",
-              ".control",
-              f"  tran 2n {ns(run.stop_ns)} 0 {TRAN_LIMIT} {START}",
-              f"  write {run.name}.raw v(clk) v(out)",
+              ".control"]
+    lines += transient(ns(run.stop_ns))
+    lines += [f"  write {run.name}.raw v(clk) v(out)",
+              cpu_line(),
               ".endc",
               ".end"]
     return lines
@@ -194,9 +244,12 @@ class Setting:
         self.header = pathlib.Path(environ["SIGNOFF_HEADER"]).resolve()
         self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"]).resolve()
         try:
-            self.level = float(environ["SIGNOFF_VDD"]) / 2
+            self.vdd = float(environ["SIGNOFF_VDD"])
         except ValueError:
             raise BenchError(f"SIGNOFF_VDD is {environ['SIGNOFF_VDD']!r}, not a voltage") from None
+        if not 0 < self.vdd < float("inf"):
+            raise BenchError(f"SIGNOFF_VDD is {environ['SIGNOFF_VDD']!r}, not a positive voltage")
+        self.level = self.vdd / 2
         for path in (self.folder, self.header, self.netlist):
             if not path.exists():
                 raise BenchError(f"{path} does not exist")
@@ -220,9 +273,13 @@ class Setting:
         (self.folder / ".spiceinit").write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
 
 
-def run_decks(folder, names, parallel=PARALLEL):
-    """ngspice -b on each NAME.sp in folder, parallel at a time; raises BenchError on any failure."""
+def run_decks(folder, names, parallel=None):
+    """ngspice -b on each NAME.sp in folder, parallel at a time (all at once by default).
+
+    Raises BenchError on any failure.
+    """
     names = list(names)
+    parallel = parallel or len(names)
     for index in range(0, len(names), parallel):
         started = []
         for name in names[index:index + parallel]:
@@ -254,6 +311,48 @@ def run_decks(folder, names, parallel=PARALLEL):
                     failure = f"{name}: ngspice printed {bad[0][:160]!r}"
         if failure:
             raise BenchError(failure)
+
+
+class RunLog:
+    """What a run's log printed: its R_REP range, its CPU time and any retry."""
+
+    def __init__(self, name, text, vdd):
+        self.name = name
+        try:
+            self.values = printed(text)
+            check_rrep(self.values, {"": vdd})
+            self.cpu_s, = need(self.values, "run_cpu_s")
+        except FigureError as error:
+            raise BenchError(f"{name}: {error}") from None
+        self.retried = RETRIED.search(text) is not None
+
+
+def read_logs(folder, names, vdd):
+    """RunLog of each run; every run whose log is void is named in one BenchError."""
+    logs, void = [], []
+    for name in names:
+        try:
+            text = (folder / f"{name}.log").read_text(errors="replace")
+            logs.append(RunLog(name, text, vdd))
+        except OSError as error:
+            void.append(f"{name}: cannot read its log ({error.strerror})")
+        except BenchError as error:
+            void.append(str(error))
+    if void:
+        raise BenchError("; ".join(void))
+    return logs
+
+
+def report_logs(logs, compared):
+    """Notes of the CPU time of each run and of every run that was retried.
+
+    compared(name) names the runs whose figures a run is compared with.
+    """
+    note("CPU s per run: " + ", ".join(f"{log.name} {log.cpu_s:.1f}" for log in logs))
+    for log in logs:
+        if log.retried:
+            note(f"{log.name} was run again with {FALLBACK} after R_REP left its band, so its "
+                 f"integration method differs from that of {compared(log.name)}")
 
 
 def period_delays(path, edges, stop_s, level):
@@ -316,13 +415,23 @@ def note(text):
 # ----------------------------------------------------------------------------
 
 def simulate(setting, runs):
+    """Delays of each run, all run together, once every log has passed."""
     for run in runs:
         text = "\n".join(deck(run, setting.header, setting.netlist)) + "\n"
         (setting.folder / f"{run.name}.sp").write_text(text)
-    run_decks(setting.folder, [run.name for run in runs])
+    names = [run.name for run in runs]
+    run_decks(setting.folder, names, PARALLEL)
+    report_logs(read_logs(setting.folder, names, setting.vdd),
+                lambda name: "the rippled runs" if name == "ripple_clean" else "the clean pass")
     return [period_delays(setting.folder / f"{run.name}.raw", run.edges, run.stop_ns * 1e-9,
                           setting.level)
             for run in runs]
+
+
+def measured(runs, delays):
+    """(run name, phase in ns, delay in us or None) of every measured period."""
+    return [(run.name, phase_ns, delay) for run, run_delays in zip(runs, delays)
+            for phase_ns, delay in zip(run.phases(), run_delays[1:])]
 
 
 def main():
@@ -332,12 +441,12 @@ def main():
         setting.netlist_text()
         setting.write_init()
 
-        # clean and coarse passes side by side
-        clean, coarse = clean_pass(), coarse_pass()
-        clean_delays, coarse_delays = simulate(setting, [clean, coarse])
-        rippled = list(zip(coarse.phases(), coarse_delays[1:]))
-        table = [("clean", None, delay) for delay in clean_delays[1:]]
-        table += [("coarse", phase_ns, delay) for phase_ns, delay in rippled]
+        # clean and coarse passes together
+        clean, coarse = clean_pass(), coarse_passes()
+        clean_delays, *coarse_delays = simulate(setting, [clean] + coarse)
+        rows = measured(coarse, coarse_delays)
+        rippled = [(phase_ns, delay) for _, phase_ns, delay in rows]
+        table = [(clean.name, None, delay) for delay in clean_delays[1:]] + rows
 
         clean_100n = clean_delays[3]
         if clean_100n is not None:
@@ -346,19 +455,18 @@ def main():
         if None not in (clean_delays[1], clean_delays[4]):
             span = figures["span_us"] = span_of(clean_delays[1], clean_delays[4])
 
-        # fine pass round the worst coarse phase
-        if span is None or clean_100n is None or None in coarse_delays[1:]:
+        # fine passes round the worst coarse phase
+        if span is None or clean_100n is None or None in [row[-1] for row in rippled]:
             note("a period of the clean or coarse pass has no OUT edge, so shift_pct is not printed")
         else:
             _, worst_ns = shift(clean_100n, span, rippled)
-            fine = fine_pass(worst_ns)
-            fine_delays, = simulate(setting, [fine])
-            table += [("fine", phase_ns, delay)
-                      for phase_ns, delay in zip(fine.phases(), fine_delays[1:])]
-            if None in fine_delays[1:]:
+            fine = fine_passes(worst_ns)
+            rows = measured(fine, simulate(setting, fine))
+            table += rows
+            if None in [row[-1] for row in rows]:
                 note("a period of the fine pass has no OUT edge, so shift_pct is not printed")
             else:
-                rippled += list(zip(fine.phases(), fine_delays[1:]))
+                rippled += [(phase_ns, delay) for _, phase_ns, delay in rows]
                 figures["shift_pct"], figures["worst_phase_ns"] = shift(clean_100n, span, rippled)
         write_table(setting.folder / "ripple_phases.txt", table, clean_100n)
     except (BenchError, FigureError, OSError) as error:
@@ -372,12 +480,13 @@ def main():
 
 
 def write_table(path, table, clean_100n):
-    lines = [f"{'run':8} {'phase_ns':>10} {'delay_us':>12} {'shift_ns':>10}"]
+    lines = ["# Generated by benches/ripple.py: delay of each measured period and its shift",
+             f"{'run':16} {'phase_ns':>10} {'delay_us':>12} {'shift_ns':>10}"]
     for run, phase_ns, delay in table:
         phase_text = "-" if phase_ns is None else f"{phase_ns:.5f}"
         delay_text = "none" if delay is None else f"{delay:.6f}"
         moved = "-" if None in (delay, clean_100n, phase_ns) else f"{(delay - clean_100n) * 1e3:.2f}"
-        lines.append(f"{run:8} {phase_text:>10} {delay_text:>12} {moved:>10}")
+        lines.append(f"{run:16} {phase_text:>10} {delay_text:>12} {moved:>10}")
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -3,7 +3,7 @@
 *  startup.sp    Delays after VDD ramps of 1 us and 10 ms
 * ============================================================================
 
-.options reltol=1e-4
+.options reltol=1e-4 method=gear
 .csparam vdd_level = {vdd}
 .param ramp = 1u
 
@@ -17,6 +17,38 @@ Xdut   vdd    0     clk   iin   out   log_encoder
 
 .control
   tran 2n 22.001u 0 10n uic
+  let rrep_high_fast_v = vecmax(v(xdut.xcore.rrep_1))
+  let rrep_low_fast_v = vecmin(v(xdut.xcore.rrep_1))
+  foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let node_high = vecmax(v(xdut.xcore.rrep_$node))
+    let node_low = vecmin(v(xdut.xcore.rrep_$node))
+    if node_high > rrep_high_fast_v
+      let rrep_high_fast_v = node_high
+    end
+    if node_low < rrep_low_fast_v
+      let rrep_low_fast_v = node_low
+    end
+  end
+  let rrep_ceiling = vdd_level + 0.5
+  if rrep_high_fast_v > rrep_ceiling | rrep_low_fast_v < -0.5
+    echo "note: R_REP left its band (false state), run again with method=trap"
+    option method=trap
+    tran 2n 22.001u 0 10n uic
+    let rrep_high_fast_v = vecmax(v(xdut.xcore.rrep_1))
+    let rrep_low_fast_v = vecmin(v(xdut.xcore.rrep_1))
+    foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let node_high = vecmax(v(xdut.xcore.rrep_$node))
+      let node_low = vecmin(v(xdut.xcore.rrep_$node))
+      if node_high > rrep_high_fast_v
+        let rrep_high_fast_v = node_high
+      end
+      if node_low < rrep_low_fast_v
+        let rrep_low_fast_v = node_low
+      end
+    end
+    option method=gear
+  end
+  print rrep_high_fast_v rrep_low_fast_v
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_fast1 when v(clk)=$halfv rise=1
@@ -29,7 +61,39 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   print startup_fast2_us
   alterparam ramp = 10m
   reset
-  tran 2n 10021.001u 0 100n uic
+  tran 2n 10021.001u 0 1u uic
+  let rrep_high_slow_v = vecmax(v(xdut.xcore.rrep_1))
+  let rrep_low_slow_v = vecmin(v(xdut.xcore.rrep_1))
+  foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let node_high = vecmax(v(xdut.xcore.rrep_$node))
+    let node_low = vecmin(v(xdut.xcore.rrep_$node))
+    if node_high > rrep_high_slow_v
+      let rrep_high_slow_v = node_high
+    end
+    if node_low < rrep_low_slow_v
+      let rrep_low_slow_v = node_low
+    end
+  end
+  let rrep_ceiling = vdd_level + 0.5
+  if rrep_high_slow_v > rrep_ceiling | rrep_low_slow_v < -0.5
+    echo "note: R_REP left its band (false state), run again with method=trap"
+    option method=trap
+    tran 2n 10021.001u 0 1u uic
+    let rrep_high_slow_v = vecmax(v(xdut.xcore.rrep_1))
+    let rrep_low_slow_v = vecmin(v(xdut.xcore.rrep_1))
+    foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let node_high = vecmax(v(xdut.xcore.rrep_$node))
+      let node_low = vecmin(v(xdut.xcore.rrep_$node))
+      if node_high > rrep_high_slow_v
+        let rrep_high_slow_v = node_high
+      end
+      if node_low < rrep_low_slow_v
+        let rrep_low_slow_v = node_low
+      end
+    end
+    option method=gear
+  end
+  print rrep_high_slow_v rrep_low_slow_v
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_slow1 when v(clk)=$halfv rise=1
@@ -40,5 +104,6 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   meas tran tout_slow2 when v(out)=$halfv rise=1 from=10011.001u to=10021.000u
   let startup_slow2_us = (tout_slow2 - tclk_slow2) * 1e6
   print startup_slow2_us
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

@@ -5,7 +5,7 @@
 
 * CLK comes from logic on the same supply, so it follows VDD
 .param scale = 1
-.options reltol=1e-4
+.options reltol=1e-4 method=gear
 .csparam vdd_level = {vdd}
 
 Vdd    vdd    0     pwl(0 0 0.5u {vdd*scale})
@@ -17,6 +17,38 @@ Xdut   vdd    0     clk   iin   out   log_encoder
 
 .control
   tran 2n 42u 0 10n uic
+  let rrep_high_nom_v = vecmax(v(xdut.xcore.rrep_1))
+  let rrep_low_nom_v = vecmin(v(xdut.xcore.rrep_1))
+  foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let node_high = vecmax(v(xdut.xcore.rrep_$node))
+    let node_low = vecmin(v(xdut.xcore.rrep_$node))
+    if node_high > rrep_high_nom_v
+      let rrep_high_nom_v = node_high
+    end
+    if node_low < rrep_low_nom_v
+      let rrep_low_nom_v = node_low
+    end
+  end
+  let rrep_ceiling = vdd_level + 0.5
+  if rrep_high_nom_v > rrep_ceiling | rrep_low_nom_v < -0.5
+    echo "note: R_REP left its band (false state), run again with method=trap"
+    option method=trap
+    tran 2n 42u 0 10n uic
+    let rrep_high_nom_v = vecmax(v(xdut.xcore.rrep_1))
+    let rrep_low_nom_v = vecmin(v(xdut.xcore.rrep_1))
+    foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let node_high = vecmax(v(xdut.xcore.rrep_$node))
+      let node_low = vecmin(v(xdut.xcore.rrep_$node))
+      if node_high > rrep_high_nom_v
+        let rrep_high_nom_v = node_high
+      end
+      if node_low < rrep_low_nom_v
+        let rrep_low_nom_v = node_low
+      end
+    end
+    option method=gear
+  end
+  print rrep_high_nom_v rrep_low_nom_v
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_nom_1u when v(clk)=$halfv rise=2
@@ -40,6 +72,38 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   alterparam scale = 0.9
   reset
   tran 2n 42u 0 10n uic
+  let rrep_high_low_v = vecmax(v(xdut.xcore.rrep_1))
+  let rrep_low_low_v = vecmin(v(xdut.xcore.rrep_1))
+  foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let node_high = vecmax(v(xdut.xcore.rrep_$node))
+    let node_low = vecmin(v(xdut.xcore.rrep_$node))
+    if node_high > rrep_high_low_v
+      let rrep_high_low_v = node_high
+    end
+    if node_low < rrep_low_low_v
+      let rrep_low_low_v = node_low
+    end
+  end
+  let rrep_ceiling = vdd_level * 0.9 + 0.5
+  if rrep_high_low_v > rrep_ceiling | rrep_low_low_v < -0.5
+    echo "note: R_REP left its band (false state), run again with method=trap"
+    option method=trap
+    tran 2n 42u 0 10n uic
+    let rrep_high_low_v = vecmax(v(xdut.xcore.rrep_1))
+    let rrep_low_low_v = vecmin(v(xdut.xcore.rrep_1))
+    foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let node_high = vecmax(v(xdut.xcore.rrep_$node))
+      let node_low = vecmin(v(xdut.xcore.rrep_$node))
+      if node_high > rrep_high_low_v
+        let rrep_high_low_v = node_high
+      end
+      if node_low < rrep_low_low_v
+        let rrep_low_low_v = node_low
+      end
+    end
+    option method=gear
+  end
+  print rrep_high_low_v rrep_low_low_v
   let half = vdd_level * 0.9 / 2
   set halfv = "$&half"
   meas tran tclk_low_1u when v(clk)=$halfv rise=2
@@ -63,6 +127,38 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   alterparam scale = 1.1
   reset
   tran 2n 42u 0 10n uic
+  let rrep_high_high_v = vecmax(v(xdut.xcore.rrep_1))
+  let rrep_low_high_v = vecmin(v(xdut.xcore.rrep_1))
+  foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let node_high = vecmax(v(xdut.xcore.rrep_$node))
+    let node_low = vecmin(v(xdut.xcore.rrep_$node))
+    if node_high > rrep_high_high_v
+      let rrep_high_high_v = node_high
+    end
+    if node_low < rrep_low_high_v
+      let rrep_low_high_v = node_low
+    end
+  end
+  let rrep_ceiling = vdd_level * 1.1 + 0.5
+  if rrep_high_high_v > rrep_ceiling | rrep_low_high_v < -0.5
+    echo "note: R_REP left its band (false state), run again with method=trap"
+    option method=trap
+    tran 2n 42u 0 10n uic
+    let rrep_high_high_v = vecmax(v(xdut.xcore.rrep_1))
+    let rrep_low_high_v = vecmin(v(xdut.xcore.rrep_1))
+    foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let node_high = vecmax(v(xdut.xcore.rrep_$node))
+      let node_low = vecmin(v(xdut.xcore.rrep_$node))
+      if node_high > rrep_high_high_v
+        let rrep_high_high_v = node_high
+      end
+      if node_low < rrep_low_high_v
+        let rrep_low_high_v = node_low
+      end
+    end
+    option method=gear
+  end
+  print rrep_high_high_v rrep_low_high_v
   let half = vdd_level * 1.1 / 2
   set halfv = "$&half"
   meas tran tclk_high_1u when v(clk)=$halfv rise=2
@@ -83,5 +179,6 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   meas tran iavg_high_10n avg i(Vdd) from=32.001u to=42.001u
   let idd_high_10n_ua = -iavg_high_10n * 1e6
   print delay_high_10n_us idd_high_10n_ua
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

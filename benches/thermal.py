@@ -9,11 +9,15 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from encoder_decks import EDGE_NS, START, TRAN_LIMIT, edge, sources, steps  # noqa: E402
+from encoder_decks import EDGE_NS, edge, sources, steps, transient  # noqa: E402
 from encoder_figures import FigureError, printed  # noqa: E402
-from ripple import BenchError, Setting, note, period_delays, run_decks, title  # noqa: E402
+from ripple import (BenchError, Setting, cpu_line, note, period_delays, read_logs,  # noqa: E402
+                    report_logs, run_decks, title)
 
 TEMPERATURES = [("m40", -40), ("27", 27), ("85", 85)]
+
+# The kit and scaled runs of one temperature run side by side
+PARALLEL = 2
 
 # Start-up period at 1 uA, then 1 uA and 10 nA
 CURRENTS = [1e-6, 1e-6, 1e-8]
@@ -139,6 +143,7 @@ def sheet_resistance(setting):
          ".control",
          "  op",
          "  print sheet",
+         cpu_line(),
          ".endc",
          ".end"]) + "\n")
     run_decks(setting.folder, [name])
@@ -162,9 +167,9 @@ def deck(name, temp, header, netlist, scaled):
               f".temp {temp}",
               f".include {netlist}"]
     lines += sources(steps(CURRENTS, 1))
-    lines += [".control",
-              f"  tran 2n {stop:g}u 0 {TRAN_LIMIT} {START}",
-              f"  write {name}.raw v(clk) v(out)",
+    lines += [".control"] + transient(f"{stop:g}u")
+    lines += [f"  write {name}.raw v(clk) v(out)",
+              cpu_line(),
               ".endc",
               ".end"]
     return lines, stop * 1e-6
@@ -180,6 +185,12 @@ def check_temperature(log, temp):
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
+
+def compared(name):
+    """The runs whose spans a thermal run is compared with."""
+    kind = "kit" if name.startswith("thermal_kit_") else "scaled"
+    return f"the other {kind} runs"
+
 
 def main():
     figures = {}
@@ -202,7 +213,9 @@ def main():
                 lines, stop = deck(name, temp, setting.header, path, not suffix)
                 (setting.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
                 runs.append((name, tag, temp, suffix, stop))
-        run_decks(setting.folder, [run[0] for run in runs])
+        names = [run[0] for run in runs]
+        run_decks(setting.folder, names, PARALLEL)
+        report_logs(read_logs(setting.folder, names, setting.vdd), compared)
 
         spans = {}
         for name, tag, temp, suffix, stop in runs:

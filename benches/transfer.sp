@@ -3,7 +3,7 @@
 *  transfer.sp    Delay against Iin from 10 nA to 1 uA
 * ============================================================================
 
-.options reltol=1e-4
+.options reltol=1e-4 method=gear
 .csparam vdd_level = {vdd}
 
 Vdd    vdd    0     pwl(0 0 0.5u {vdd})
@@ -15,6 +15,38 @@ Xdut   vdd    0     clk   iin   out   log_encoder
 
 .control
   tran 2n 112u 0 10n uic
+  let rrep_high_v = vecmax(v(xdut.xcore.rrep_1))
+  let rrep_low_v = vecmin(v(xdut.xcore.rrep_1))
+  foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let node_high = vecmax(v(xdut.xcore.rrep_$node))
+    let node_low = vecmin(v(xdut.xcore.rrep_$node))
+    if node_high > rrep_high_v
+      let rrep_high_v = node_high
+    end
+    if node_low < rrep_low_v
+      let rrep_low_v = node_low
+    end
+  end
+  let rrep_ceiling = vdd_level + 0.5
+  if rrep_high_v > rrep_ceiling | rrep_low_v < -0.5
+    echo "note: R_REP left its band (false state), run again with method=trap"
+    option method=trap
+    tran 2n 112u 0 10n uic
+    let rrep_high_v = vecmax(v(xdut.xcore.rrep_1))
+    let rrep_low_v = vecmin(v(xdut.xcore.rrep_1))
+    foreach node 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let node_high = vecmax(v(xdut.xcore.rrep_$node))
+      let node_low = vecmin(v(xdut.xcore.rrep_$node))
+      if node_high > rrep_high_v
+        let rrep_high_v = node_high
+      end
+      if node_low < rrep_low_v
+        let rrep_low_v = node_low
+      end
+    end
+    option method=gear
+  end
+  print rrep_high_v rrep_low_v
   let half = vdd_level / 2
   set halfv = "$&half"
   meas tran tclk_1u when v(clk)=$halfv rise=3
@@ -83,5 +115,6 @@ Xdut   vdd    0     clk   iin   out   log_encoder
   let rst_ns = (rstb_10n - 102.001e-6) * 1e9
   print tau_us v0_v rst_ns
   write transfer.raw v(clk) v(out)
+  shell sh $ROOT/benches/run_cpu.sh
 .endc
 .end

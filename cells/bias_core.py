@@ -10,20 +10,29 @@ START_N = Mos("nfet_01v8", w=0.42, l=1.0)
 CAP_N   = Mos("nfet_01v8", w=3.0, l=2.0)
 CAP_P   = Mos("pfet_01v8", w=3.0, l=2.0)
 
-# The W 0.42 L 4 diodes on VBN and VBP are the units that every mirror of
-# the encoder copies. The start-up pull-up is six of them in series, since a
-# single pfet of L 20 falls in a bin whose ss parameters ngspice rejects.
+# The W 0.42 L 4 unit is the device that every mirror of the encoder
+# copies. Each device of the beta multiplier is four units, two in parallel
+# over two in series, which keeps the unit's W/L at four times its area: with
+# single units the mismatch of the two pairs spread the reference current by
+# 16 % (one sigma), and the reset width and comparator latency with it. The
+# start-up pull-up is six units in series, since a single pfet of L 20 falls
+# in a bin whose ss parameters ngspice rejects.
 PULL_UP = [f"up{index}" for index in range(6)]
-PFETS   = ["p1", "p2", "cp"] + PULL_UP
+PFETS   = ["p1", "p1s", "p2", "p2s", "cp"] + PULL_UP
 
 CELL = Cell("bias_core", pins=["VDD", "VSS", "VBN", "VBP", "NR", "NM"],
             isolation=Isolation(guard_ring=True, supply="VSS", wells={name: "VDD" for name in PFETS}))
 
-# beta multiplier, 1:4 with the resistor under the wide side
-CELL.group("n1", UNIT_N, count=1, d="VBN", g="VBN", s="VSS", b="VSS")
-CELL.group("n2", UNIT_N, count=4, d="VBP", g="VBN", s="NR", b="VSS")
-CELL.group("p1", UNIT_P, count=1, d="VBN", g="VBP", s="VDD", b="VDD")
-CELL.group("p2", UNIT_P, count=1, d="VBP", g="VBP", s="VDD", b="VDD")
+# beta multiplier, 1:4 with the resistor under the wide side; each device
+# is an upper pair over a lower pair
+CELL.group("n1", UNIT_N, count=2, d="VBN", g="VBN", s="N1M", b="VSS")
+CELL.group("n1s", UNIT_N, count=2, d="N1M", g="VBN", s="VSS", b="VSS")
+CELL.group("n2", UNIT_N, count=8, d="VBP", g="VBN", s="N2M", b="VSS")
+CELL.group("n2s", UNIT_N, count=8, d="N2M", g="VBN", s="NR", b="VSS")
+CELL.group("p1", UNIT_P, count=2, d="VBN", g="VBP", s="P1M", b="VDD")
+CELL.group("p1s", UNIT_P, count=2, d="P1M", g="VBP", s="VDD", b="VDD")
+CELL.group("p2", UNIT_P, count=2, d="VBP", g="VBP", s="P2M", b="VDD")
+CELL.group("p2s", UNIT_P, count=2, d="P2M", g="VBP", s="VDD", b="VDD")
 
 # start-up: SU stays high while VBN is low and turns the starter on, which
 # pulls VBP down until the mirror of VBN wins over the long pull-up. The
@@ -39,5 +48,8 @@ CELL.group("st", START_N, count=1, d="VBP", g="SU", s="NM", b="VSS")
 CELL.group("cn", CAP_N, count=1, d="VSS", g="VBN", s="VSS", b="VSS")
 CELL.group("cp", CAP_P, count=1, d="VDD", g="VBP", s="VDD", b="VDD")
 
-CELL.row(["cn", "n1", "n2", "sd", "st"])
-CELL.row(["p1", "p2", "cp"] + PULL_UP)
+CELL.row(["n2"])
+CELL.row(["n2s"])
+CELL.row(["cn", "n1", "n1s", "sd", "st"])
+CELL.row(["p1", "p1s", "p2", "p2s"])
+CELL.row(["cp"] + PULL_UP)

@@ -10,7 +10,11 @@ from todas.cell import Cell, Isolation, Mos
 # at the bias current.
 LOGIC_N = Mos("nfet_01v8", w=0.42, l=0.55)
 LOGIC_P = Mos("pfet_01v8", w=0.42, l=0.55)
-DELAY_CAP = Mos("nfet_01v8", w=3.0, l=2.0)
+# W 3.4 rather than 3.0, because the bias copies draw about 9 % more
+# against the four-unit diodes of bias_core. At W 3.0 the pulse fell to
+# 258 ns at tt and left V0 40 mV lower at ss and 1.62 V; at W 3.4 it is
+# back at 284 ns.
+DELAY_CAP = Mos("nfet_01v8", w=3.4, l=2.0)
 
 # twice the width of the W 0.42 L 4 bias diode that sets VBN, so each starved
 # stage carries twice the reference; the wiring of DN, X and XB adds about as

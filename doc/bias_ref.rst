@@ -10,10 +10,24 @@ in which a 1:4 nfet pair of W 0.42 um L 4 um units compares its two
 gate-source voltages across a resistor of about 600 kOhm under the wide
 side, and a 1:1 pfet mirror forces equal currents into both sides. The
 difference of the gate-source voltages, about 60 mV, sets about 100 nA in
-each branch at tt. The diode n1 gives VBN and the diode p2 gives VBP, each
-one W 0.42 um L 4 um unit at that current, which is the unit that every
-bias device of the comparator and of rows_reset repeats. The reference
-replaces the ideal 100 nA sources of the comparator's own benches.
+each branch at tt. The diode n1 gives VBN and the diode p2 gives VBP. Each
+device of the multiplier is four W 0.42 um L 4 um units, two in parallel
+over two in series, so it has the W/L of one unit, which is the unit that
+every bias device of the comparator and of rows_reset repeats, at four
+times its gate area. The reference replaces the ideal 100 nA sources of
+the comparator's own benches.
+
+The mismatch of the two pairs sets the spread of the reference current.
+In weak inversion a threshold difference dV of either pair moves the
+current by dV / (n phi_t ln 4), where n phi_t ln 4 is 52 mV with the
+fitted n of 1.46 (doc/acm.rst). With single units (sigma of V_T of 4.0 mV
+for the nfet and 6.3 mV for the pfet from A_VT of 5.2 and 8.2 mV um) the
+nfet pair gives 4.5 mV and the pfet mirror 9.0 mV, so the current spreads
+by 19 % (one sigma) by hand. The delay sigma study of the encoder read
+16.4 % from its 40 samples, and that spread, through the reset width and
+the comparator's latency, was most of the encoder's delay sigma at 100 nA
+(section 8 of the log encoder's datasheet). Four units a device halve
+each term, to 9.6 % by hand and 7.1 % in the study's samples.
 
 The start-up circuit is DC-defined and needs no capacitive kick, so it
 works on a slow supply ramp as well as a fast one. While VBN is low, six
@@ -69,18 +83,18 @@ The devices of bias_core are listed below.
      - Device
      - Units
      - Function
-   * - n1
+   * - n1, n1s
      - nfet W 0.42 um L 4 um
-     - 1
-     - diode, VBN
-   * - n2
+     - 2 over 2
+     - diode, VBN, middle node N1M
+   * - n2, n2s
      - nfet W 0.42 um L 4 um
-     - 4
-     - wide side, source on the resistor
-   * - p1, p2
+     - 8 over 8
+     - wide side (four devices), source on the resistor, middle node N2M
+   * - p1, p1s, p2, p2s
      - pfet W 0.42 um L 4 um
-     - 1 each
-     - mirror, p2 is the diode VBP
+     - 2 over 2 each
+     - mirror, p2 is the diode VBP, middle nodes P1M and P2M
    * - up0 to up5
      - pfet W 0.42 um L 4 um
      - 6 in series
@@ -100,7 +114,13 @@ The devices of bias_core are listed below.
 
 A single pfet of L 20 um for the pull-up falls in a model bin whose ss
 parameters ngspice rejects (Pclm negative), so the pull-up is a series
-stack of L 4 um units.
+stack of L 4 um units. The wide side's four devices share one middle node,
+which is the same circuit as four separate stacks when the units match.
+
+The four-unit devices grew bias_core from 44.8 by 20.5 um (917 um2) to
+42.6 by 33.5 um (1,424 um2), in five device rows. With bias_res the
+reference now takes 2,015 um2 of drawn cells (bias_res 591 um2) against the plan's
+1,500 um2 target for it.
 
 4 Figures
 =========
@@ -130,4 +150,6 @@ The same bench was run once outside CI at ss and -40 C and at ff, 85 C and
 
 The layout of the block, with its deep n-well, is not drawn yet
 (todas:primitive:deep_nwell). Its supply current at tt, with start-up,
-stays inside the plan's budget of 0.3 uA for the reference.
+stays inside the plan's budget of 0.3 uA for the reference. Its drawn
+cells exceed the plan's area target for the reference by about 510 um2
+(todas:encoder:bias_area).

@@ -204,6 +204,18 @@ current drawn over the slope) and benches/comparator_well.sp (100 mV p-p
 bench with a 100 fF and a 200 fF capacitor in the comparator's place and
 holds both readings within 3 %.
 
+The charge that the storage switches leave at the end of the reset is
+resolved by ngspice only at a tight tolerance. At the default reltol of
+1e-3 one sample's trip point in the offset bench was 0.4 mV off and the
+range bench's trip points at ff were 0.34 mV off, against copies of the
+decks at a reltol of 1e-6 and a 2 ns step, run by `signoff sim` on the same
+corners and samples. The offset bench therefore
+runs at a reltol of 1e-6 and the range bench at 1e-5. Neither prints a
+latency, so both take a 20 ns step, whose trip points agree with the 2 ns
+step within 3 uV. The trip bench keeps the default tolerance and its 2 ns
+step, and each of its transients ends at least 0.9 us after the OUT edge
+at ss.
+
 6 Crossings
 ===========
 

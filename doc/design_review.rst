@@ -411,7 +411,82 @@ now, or with its pending row where that part is not built yet.
        the card's coefficients); its missing figure at ss is pending
        (todas:encoder:thermal_ss)
 
-5 Limits
+5 Findings of the Fifth Round of the Plan
+=========================================
+
+The fifth round measured the encoder on its schematic and reviewed the
+plan again before the layout. Its findings are listed below with the test
+or run that covers each now, or with the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - One bad trapezoidal step puts the inner nodes of R_REP onto the
+       branch where the kit's res_xhigh_po body turns negative, and OUT
+       never rises again (mismatch sample 1 at tt).
+     - high
+     - Every encoder transient prints the range of the R_REP nodes, runs
+       once more with method=gear when it leaves -0.5 V to VDD + 0.5 V, and
+       is void with a named reason if it leaves again; the kit's models
+       are used as supplied.
+     - tests/test_false_state.py (a clean sample within 1 ns of the plain
+       transient), tests/test_encoder_decks.py and
+       tests/test_encoder_figures.py (the guard in every deck, the band
+       just past each edge); {M1_RUN}
+   * - M2
+     - The delay sigma at 100 nA is 1.61 % of the span against 2 %, with
+       the aim at 1.5 %.
+     - medium
+     - Study of the terms (study/delay_sigma/); the reference current's
+       16 % spread was the largest, and every device of the beta
+       multiplier is now four units.
+     - {M2_RUN}; the study's report in study/delay_sigma/results/ and
+       doc/log_encoder.rst, section 8
+   * - M3
+     - With the resistor's temperature coefficient the crossings miss the
+       delay window.
+     - medium
+     - Plan text; the two ways out are not studied yet.
+     - pending todas:crossings:log_encoder and todas:encoder:thermal_ss
+   * - R4-1
+     - The floorplan could not be built from blocks with their own rings.
+     - high
+     - A block is drawn flat at its top level.
+     - pending todas:comparator:layout and encoder:spec:area
+   * - R4-2
+     - comp_caps cannot be stacked over the well filter.
+     - high
+     - comp_caps stays beside the others.
+     - pending encoder:spec:area
+   * - R4-3
+     - The CI budget did not close.
+     - high
+     - Benches in their short form, each run's CPU time printed, the ripple
+       bench's phases split over transients run two at a time, and the
+       core-minutes of every CI stage printed.
+     - {R43_RUN}; the bench table of doc/log_encoder.rst, section 9, from
+       that run; tests/test_datasheet_tables.py and tests/test_run_cpu.py
+   * - R4-4
+     - Five currents read 0.77 to 0.83 of the nine-point linearity.
+     - medium
+     - The mismatch bench keeps the nine currents after one start-up
+       period.
+     - tests/test_encoder_decks.py (nine measured periods after one
+       start-up period); stretch row linearity_samples, {R44_RUN}
+   * - R4-5
+     - A trimmed C_T would break the stacked array.
+     - medium
+     - Plan text only.
+     - needed only if the trim is taken
+
+6 Limits
 ========
 
 No limit of the specification was eased in either review or in the second

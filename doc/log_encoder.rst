@@ -114,7 +114,8 @@ The benches are listed below.
      - span_us, linearity_pct, idd_ua, latency_10n_us, latency_1u_us,
        parse_gap_ns
    * - mismatch
-     - the transfer stimulus, one fixed-seed sample a run
+     - one start-up period at 1 uA, then the nine currents of the transfer
+       bench, one fixed-seed sample a run
      - delay_100n_us, linearity_pct, span_us
    * - supply
      - one start-up period, then 1 uA, 100 nA and 10 nA at 1.0, 0.9 and 1.1
@@ -122,7 +123,8 @@ The benches are listed below.
      - shift_pct
    * - ripple
      - 100 nA clean and under a 100 mV p-p 20 MHz square ripple on VDD, 16
-       phases over the 50 ns ripple period, refined round the largest shift
+       phases over the 50 ns ripple period in three transients, then 9
+       phases round the largest shift in two, two transients at a time
      - shift_pct
    * - thermal
      - 10 nA and 1 uA at -40, 27 and 85 C, with and without the
@@ -143,10 +145,22 @@ same period. Each delay is also parsed from the raw waveform by
 benches/delays.py, and parse_gap_ns is the largest difference between the
 two.
 
-The 10 ms ramp of the start-up bench runs with a 100 ns step limit, since
-the ramp holds no edge and a 10 ns limit would take a million steps. Its
-delays are valid delays inside the period, but they are less exact than
-those of the other benches.
+The 10 ms ramp of the start-up bench runs with a 1 us step limit, since
+the ramp holds no edge and a 10 ns limit would take a million steps. At tt
+its second delay read 3.84 us against 3.90 us with a 100 ns limit, in a
+fifth of the CPU time (575 s against 115 s for the deck, run outside the
+sign-off). Its delays are valid delays inside the period, which is all
+that the rows ask, but they are less exact than those of the other benches.
+
+Each ripple transient starts with one period at 100 nA before its measured
+phases. A part whose first measured period follows only that one period
+read up to 3 ns (0.05 % of the span) from the same phase measured after
+three periods, in a tt run outside the sign-off, and the next periods
+converged to within 0.1 ns.
+
+Every transient of these benches ends with the CPU time of its ngspice
+run (run_cpu_s, printed by benches/run_cpu.sh from the kernel's count of
+the process), from which section 8 is made.
 
 ngspice 45 applies no temperature coefficient to the body of the kit's
 res_xhigh_po, whose value is an expression of its own voltage. The thermal
@@ -243,8 +257,235 @@ figure comes from a `signoff sim` run of the bench named, on the schematic.
 R_T was not raised for the span at ff, because IIN reaches 1.35 V at ss and
 -40 C already and the comparator's input range ends at 1.4 V.
 
-7 Open Items
-============
+7 Numerical False State
+=======================
+
+The kit's res_xhigh_po body is a resistor whose value is an expression of
+its own voltage, and that expression falls to zero at about 147 V across a
+W 0.69 um L 19.8 um segment. In use a segment of R_REP carries 0.11 V at
+most, but one bad trapezoidal step can throw the inner nodes of R_REP onto
+that branch, where ngspice finds a solution that no silicon reaches. In
+mismatch sample 1 at tt of the earlier sign-off one 0.75 ns step at the
+RSTB rising edge put those nodes at hundreds of volts, IIN then sat at
+-1.77 V and CT at -0.66 V, and OUT never rose again. The state is a
+simulator and model artefact, and the kit's model files are used as
+supplied.
+
+Every encoder transient now integrates with method=gear, whose damping of
+the stiff resistor nodes avoids most of these states, and runs under a
+guard, which benches/encoder_decks.py writes for the deck benches and which
+the ripple and thermal commands take from it. After the transient the
+highest and lowest voltage on the fifteen inner nodes of R_REP
+(xdut.xcore.rrep_1 to rrep_15) are found. When they leave -0.5 V to
+VDD + 0.5 V (the supply of that transient), the same transient is run once
+more with the trapezoidal rule, and gear is set again for what follows.
+The bench prints the range (rrep_high_v and rrep_low_v, with a suffix
+where a deck holds several transients), and its post script, or the
+command itself, voids the run with a message that names the false state
+when the range is still outside the band. A run that stops with "Timestep
+too small" is void through signoff's own reading of the log, and is not
+run again.
+
+The trapezoidal rule with the guard alone was tried first. In the
+sign-off run of the changed circuit (section 8) it ran mismatch sample 2
+again after a false state, but sample 4 stopped with "Timestep too small"
+at the second CLK edge, so one of the 40 samples gave no figure. With gear
+none stopped, and one of 40 (sample 26) was run again with the trapezoidal
+rule.
+
+Gear moves the delays of a clean sample by more than 1 ns against the
+settings before (the trapezoidal rule at the same 10 ns step limit), so
+tests/test_false_state.py, which holds mismatch sample 2 over one start-up
+period at 1 uA and one period at 100 nA to 1 ns of those settings, is a
+listed miss (todas:case:gear_moves_clean_delays). It reads 2.6 ns at 1 uA
+and 0.8 ns at 100 nA. The same file holds the guarded and the plain gear
+transient within 1 ns, which passes. The move is the numerical spread of
+the 10 ns step limit, and gear is the nearer of the two to a converged
+run. On mismatch sample 3 of the full mismatch deck, run outside the
+sign-off, the delays compare as listed below against runs with a 1 ns step
+limit and reltol 1e-5, where the two methods agree within 0.2 ns at 1 uA
+and 100 nA and within 4.3 ns at 10 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Delay at 1 uA (us)
+     - Delay at 100 nA (us)
+     - Delay at 10 nA (us)
+     - CPU time (s)
+   * - trapezoidal, 10 ns, reltol 1e-4 (before)
+     - 1.21258
+     - 3.98193
+     - 6.98166
+     - 68.9
+   * - gear, 10 ns, reltol 1e-4 (now)
+     - 1.21879
+     - 3.98623
+     - 6.95659
+     - 68.0
+   * - trapezoidal, 1 ns, reltol 1e-5
+     - 1.21883
+     - 3.98830
+     - 6.96146
+     - 424.3
+   * - gear, 1 ns, reltol 1e-5
+     - 1.21897
+     - 3.98833
+     - 6.96571
+     - 484.9
+
+The counts of runs that were run again or void are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples or runs
+     - Run again
+     - Void
+   * - {FS_CI}
+   * - {FS_HELD}
+
+8 Delay Sigma at 100 nA
+=======================
+
+The delay sigma at 100 nA was 1.60 % of the typical span (90.3 ns) before
+this change. study/delay_sigma/ takes it apart on the 40 seeds of the
+sign-off with two short decks a sample: the delay deck runs a start-up
+period at 1 uA, one at 178 nA and the measured one at 100 nA, as the
+mismatch bench does, and the offset deck holds CT through two resets and
+then ramps it through IIN at 0.5 mV/us. The delay splits into the reset
+(CLK edge to RSTB rising), the decay of CT to IIN and the latency. The
+causes are the reference current (the current of the VBN diode, taken as
+100 ln I so that one unit is 1 %), the comparator's trip point at 100 mV
+and R_T against R_REP. Each cause's sensitivity comes from one step of it
+on the nominal circuit: the bias resistor 5 % longer, 1 mV in series with
+the comparator's IIN input, R_REP 1 % longer, and 5 fF more on DN for the
+reset width. The figures come from study/delay_sigma/run_all.sh and
+study/delay_sigma/report.py, whose outputs are in
+study/delay_sigma/results/.
+
+The table below gives the terms before the change (netlist of commit
+dd64687) and with the four-unit reference devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Before
+     - After
+   * - delay sigma, study decks (ns)
+     - 90.3 (1.60 % of 5.635 us)
+     - 47.6 (0.85 %)
+   * - reset width sigma (ns)
+     - 64.4
+     - 29.1
+   * - decay sigma (ns)
+     - 12.5
+     - 11.3
+   * - latency sigma (ns)
+     - 28.4
+     - 24.3
+   * - reference current sigma (%)
+     - 16.4
+     - 7.1
+   * - sensitivity to the reference current (ns per %)
+     - -6.41
+     - -5.09
+   * - trip point sigma at 100 mV (mV)
+     - 0.85
+     - 0.80
+   * - sensitivity to the trip point (ns per mV)
+     - -11.4
+     - -10.8
+   * - R_T over R_REP sigma (%)
+     - 0.45
+     - 0.45
+   * - sensitivity to R_REP over R_T (ns per %)
+     - -7.2
+     - -14.5
+   * - share of the reset width's variance that the reference explains
+     - 86 %
+     - 80 %
+   * - share of the delay's variance that the three causes explain
+     - 91 %
+     - 79 %
+
+The reference current was the largest term by far. Its sensitivity times
+its sigma gives 105 ns before the change, more than the 90 ns measured,
+because the delay follows 1/I and the nominal step is steeper than the
+spread of the samples (a fit over the samples gives -4.2 ns per %, or
+69 ns). The trip point gives 9.7 ns and the resistors 3.3 ns, so the three
+sum to 106 ns by their nominal sensitivities against the 90.3 ns measured,
+and a fit of the delay on the three explains 91 % of its variance. The
+reset width, which a starved stage on VBN sets, carries most of the
+reference's share. By hand the beta multiplier's spread is the threshold
+difference of its two pairs over n phi_t ln 4 (52 mV): 4.5 mV from the
+nfet pair and 9.0 mV from the pfet mirror give 19 %, against the 16.4 %
+of the samples (doc/bias_ref.rst).
+
+Three circuit changes were tried on the netlist of commit dd64687, each
+over the same 40 seeds with the delay deck only. Every change of the
+netlist draws the mismatch of every device anew, so the three are
+independent draws and differ by the spread of a 40-sample sigma as well.
+They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Samples
+     - Delay sigma (ns)
+     - Share of span
+   * - 1
+     - 16 units on the wide side of the reference and its resistor twice as
+       long, so the difference of the gate-source voltages doubles
+     - 39, one stopped with "Timestep too small"
+     - 67.8
+     - 1.20 %
+   * - 2
+     - every device of the reference four units, two in parallel over two
+       in series
+     - 39, one in the false state
+     - 40.1
+     - 0.71 %
+   * - 3
+     - both
+     - 40
+     - 41.8
+     - 0.74 %
+
+Attempt 2 was built. It halves both pairs' threshold spread at the unit's
+W/L, and attempt 1 adds little to it for the resistor area it doubles.
+bias_core grows from 917 um2 to 1,424 um2 (doc/bias_ref.rst). The
+four-unit diode sits about 9 % higher in current against the single-unit
+copies of rows_reset, which shortened the reset pulse from 282 ns to
+258 ns at tt and left V0 40 mV lower at ss and 1.62 V, so the supply
+shift at ss rose from 2.94 % to 3.56 %, against the stretch row's 3 %
+(supply bench at ss, `signoff sim signoff/encoder.toml supply --corner ss
+--schematic`). The delay capacitor of rows_reset went from W 3.0 um to
+W 3.4 um, which brought the pulse back to 284 ns and the supply shift at
+ss to 2.93 %. The sign-off run of section 4 gives the delay sigma of the
+mismatch bench itself, {SIGMA_SIGNOFF}.
+
+9 Cost of the Benches
+=====================
+
+Each ngspice run of the sign-off prints its own CPU time, and the table
+below adds them up by bench. The ripple bench runs two transients at a
+time, because with more runs than cores every run slowed: a coarse part
+took 340 s of CPU in a sign-off run with about 20 runs on the 8 cores,
+against 105 s alone and about 145 s with eight runs side by side (runs
+outside the sign-off).
+
+.. include:: log_encoder/costs.rst
+
+{BUDGET}
+
+10 Open Items
+=============
 
 The items below are not met or not measured yet, and are listed in
 signoff/pending.

@@ -99,9 +99,10 @@ centroid check has nothing to judge because the cell holds no matched array.
 =============
 
 The bench benches/reset_switch.sp sets VBN from a W 0.42 um L 4 um nfet diode
-fed with 200 nA, clocks CLK at 100 kHz and holds CT 10 mV below VDD. The
-on-resistance is 10 mV over the switch current 100 ns into the pulse. The
-pulse width is the time RSTB spends below half the supply. signoff runs the
+fed with 200 nA, holds CT 10 mV below VDD and runs for 2 us, through the
+first rising edge of a 100 kHz clock on CLK at 1 us. The on-resistance is
+10 mV over the switch current 100 ns into the pulse. The pulse width is the
+time RSTB spends below half the supply. signoff runs the
 bench on the extracted netlist at tt, ss and ff. The specification sets no
 limit on these rows.
 

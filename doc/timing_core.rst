@@ -59,10 +59,11 @@ guard ring.
 4 Performance
 =============
 
-The bench benches/timing_tau.sp holds CT at VDD through an ideal switch that
-opens at 1 us, and holds IIN at 1.0 V. R_T and R_REP are read from the
-currents while CT is held, and the time constant from the release to 1/e of
-the held voltage. The CT node capacitance is the time constant over R_T.
+The bench benches/timing_tau.sp holds CT at VDD through an ideal switch and
+IIN at 1.0 V. R_T and R_REP are read from the currents of the operating
+point while CT is held. A transient with a 10 ns step then opens the switch
+at 0.1 us, and the time constant runs from the release to 1/e of the held
+voltage. The CT node capacitance is the time constant over R_T.
 signoff runs the bench on the extracted netlist at tt, ss and ff, and the
 R_T to R_REP mismatch from 40 fixed-seed samples at tt. The specification
 sets no limit on these rows.

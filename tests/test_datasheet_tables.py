@@ -202,3 +202,67 @@ def test_stretch_row_left_unmeasured_says_so(tmp_path):
     finally:
         tables.CELLS["log_encoder"] = saved
     assert "not measured" in text and "5.60" in text
+
+
+# ----------------------------------------------------------------------------
+#  Bench costs
+# ----------------------------------------------------------------------------
+
+def cost_run(tmp_path, runs, seconds=61.0):
+    """A sign-off folder with run logs {relative path: CPU seconds or raw text}."""
+    for name, cpu in runs.items():
+        path = tmp_path / "signoff" / "spec" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(cpu if isinstance(cpu, str) else f"delay_us = 1.0\nrun_cpu_s = {cpu:.2f}\n")
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"seconds": seconds}}}))
+    return ["costs", "--signoff", str(tmp_path / "signoff"), "--report", str(tmp_path / "report.json"),
+            "--command", "signoff run signoff/encoder.toml", "--out", str(tmp_path / "costs.rst")]
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 90.0), (90.0, 30.0)])
+def test_costs_sum_runs_and_take_the_longest_in_either_order(tmp_path, first, second):
+    runs = {"mismatch/tt_sample_1/run.log": first, "mismatch/tt_sample_2/run.log": second,
+            "ripple/tt/command.log": "shift_pct = 0.5\n", "ripple/tt/ripple_clean.log": 12.0,
+            "ripple/tt/ripple_coarse_1.log": 48.0, "ripple/tt/post.log": "x = 1\n"}
+    costs = tables.bench_costs(tmp_path / "signoff") if cost_run(tmp_path, runs) else None
+    longest = "tt_sample_1" if first > second else "tt_sample_2"
+    assert costs["mismatch"] == (2, 120.0, 90.0, Path(f"mismatch/{longest}/run.log"))
+    assert costs["ripple"] == (2, 60.0, 48.0, Path("ripple/tt/ripple_coarse_1.log"))
+
+
+def test_costs_table_by_hand(tmp_path):
+    # 120 s and 60 s of CPU are 2.0 and 1.0 minutes, 3.0 in all; the spec
+    # check's 61 s of wall time is 1.0 minute
+    runs = {"mismatch/tt_sample_1/run.log": 30.0, "mismatch/tt_sample_2/run.log": 90.0,
+            "transfer/tt/run.log": 60.0}
+    assert tables.main(cost_run(tmp_path, runs)) == 0
+    text = (tmp_path / "costs.rst").read_text()
+    assert "whose spec check took 1.0 minutes of wall time" in text
+    rows = text.split("   * - ")[2:]
+    assert rows[0].split() == ["mismatch", "-", "2", "-", "2.0", "-", "1.5", "-", "spec/mismatch/tt_sample_2/run.log"]
+    assert rows[1].split()[:7] == ["transfer", "-", "1", "-", "1.0", "-", "1.0"]
+    assert rows[2].split()[:8] == ["all", "benches", "-", "3", "-", "3.0", "-", "1.5"]
+
+
+@pytest.mark.parametrize("text, message", [("delay_us = 1\n", "0 run_cpu_s lines"),
+                                           ("run_cpu_s = nan\n", "is not a CPU time"),
+                                           ("run_cpu_s = 1.2.3\n", "is not a CPU time"),
+                                           ("run_cpu_s = 1\nrun_cpu_s = 2\n", "2 run_cpu_s lines")])
+def test_costs_refuse_a_run_without_one_cpu_time(tmp_path, capsys, text, message):
+    args = cost_run(tmp_path, {"transfer/tt/run.log": 60.0, "transfer/ss/run.log": text})
+    assert tables.main(args) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_costs_refuse_a_missing_folder_or_report_time(tmp_path, capsys):
+    args = cost_run(tmp_path, {"transfer/tt/run.log": 60.0})
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {}}))
+    assert tables.main(args) == 1
+    assert "no time of the spec check" in capsys.readouterr().err
+    args[2] = str(tmp_path / "nowhere")
+    assert tables.main(args) == 1
+    assert "is missing" in capsys.readouterr().err
+    (tmp_path / "signoff" / "spec" / "transfer" / "tt" / "run.log").unlink()
+    args[2] = str(tmp_path / "signoff")
+    assert tables.main(args) == 1
+    assert "holds no run log" in capsys.readouterr().err

@@ -80,7 +80,7 @@ def test_bound_lies_beyond_the_slowest_delays():
 
 @pytest.mark.parametrize("name, first, held", [
     ("transfer", 2, [CURRENTS[0]] + CURRENTS),
-    ("mismatch", 2, [CURRENTS[0]] + CURRENTS),
+    ("mismatch", 1, [CURRENTS[0]] + CURRENTS),
     ("supply",   1, [1e-6, 1e-6, 1e-7, 1e-8]),
 ])
 def test_each_current_steps_after_the_last_out_and_ahead_of_its_edge(name, first, held):
@@ -124,6 +124,16 @@ def test_measured_periods_of_the_transfer_sweep():
     assert np.interp(edge(11), times, currents) == pytest.approx(1e-8, rel=1e-5)
 
 
+def test_mismatch_keeps_the_nine_currents_after_one_start_up_period():
+    text = deck("mismatch")
+    times, currents = input_current(text)
+    for number, current in zip(range(1, 11), [CURRENTS[0]] + CURRENTS):
+        assert np.interp(edge(number), times, currents) == pytest.approx(current, rel=1e-5)
+    clocks = re.findall(r"meas tran tclk_(\w+) when v\(clk\)=\$halfv rise=(\d+)$", text, re.MULTILINE)
+    assert clocks == [(tag, str(number)) for tag, number in zip(TAGS, range(2, 11))]
+    assert "  tran 2n 102u 0 10n uic" in text.splitlines()
+
+
 # ----------------------------------------------------------------------------
 #  Measures
 # ----------------------------------------------------------------------------
@@ -143,3 +153,40 @@ def test_transfer_windows_run_from_edge_to_edge():
             assert (float(window[1]), float(window[2])) == pytest.approx((edge(number), edge(number + 1)),
                                                                        abs=1e-9), tag
         assert f"  print delay_{tag}_us idd_{tag}_ua" in text
+
+
+# ----------------------------------------------------------------------------
+#  False state and run time
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, tags", [("transfer", [""]), ("mismatch", [""]),
+                                        ("supply", ["nom", "low", "high"]),
+                                        ("startup", ["fast", "slow"])])
+def test_every_transient_is_probed_and_run_again_on_a_false_state(name, tags):
+    lines = [line.strip() for line in deck(name).splitlines()]
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 2 * len(tags)
+    for tag, first, again in zip(tags, runs[0::2], runs[1::2]):
+        suffix = f"_{tag}" if tag else ""
+        block = lines[first:again + 30]
+        assert lines[first] == lines[again]
+        assert f"let rrep_high{suffix}_v = vecmax(v(xdut.xcore.rrep_1))" in block[:3]
+        assert any(line.startswith("foreach node 2 3 4") and line.endswith(" 15") for line in block)
+        test = f"if rrep_high{suffix}_v > rrep_ceiling | rrep_low{suffix}_v < -0.5"
+        assert block.index(test) < block.index(f"option {decks.FALLBACK}") < again - first
+        assert block.index(f"option {decks.PRIMARY}") > again - first
+        assert f"print rrep_high{suffix}_v rrep_low{suffix}_v" in block
+
+
+def test_band_ceiling_follows_the_supply_of_the_transient():
+    lines = [line.strip() for line in deck("supply").splitlines()]
+    ceilings = [line for line in lines if line.startswith("let rrep_ceiling")]
+    assert ceilings == ["let rrep_ceiling = vdd_level + 0.5", "let rrep_ceiling = vdd_level * 0.9 + 0.5",
+                        "let rrep_ceiling = vdd_level * 1.1 + 0.5"]
+
+
+@pytest.mark.parametrize("name", list(decks.DECKS))
+def test_every_deck_prints_its_cpu_time_last(name):
+    lines = deck(name).splitlines()
+    assert lines[lines.index(".endc") - 1] == decks.CPU_TIME
+    assert (BENCHES / "run_cpu.sh").is_file()

@@ -355,3 +355,65 @@ def test_command_line_failures(run_folder, capsys):
     for argv in (["ripple"], [], ["transfer", "supply"]):
         assert figures.main(argv) == 1
         assert capsys.readouterr().out.startswith("FAIL: usage")
+
+
+# ----------------------------------------------------------------------------
+#  False state
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("high, low", [(2.299, -0.1), (1.0, -0.499)])
+def test_rrep_inside_the_band_passes(high, low):
+    figures.check_rrep({"rrep_high_v": high, "rrep_low_v": low}, {"": 1.8})
+
+
+@pytest.mark.parametrize("high, low, worst", [(2.301, -0.1, "2.301"), (1.0, -0.501, "-0.501"),
+                                              (1177.0, 0.0, "1177")])
+def test_rrep_just_past_the_band_voids_the_run(high, low, worst):
+    with pytest.raises(FigureError, match=rf"false state: an inner node of R_REP reached {worst} V"):
+        figures.check_rrep({"rrep_high_v": high, "rrep_low_v": low}, {"": 1.8})
+
+
+def test_rrep_band_follows_the_supply_of_each_transient():
+    # 2.47 V lies inside 1.98 + 0.5 V of the high case, outside 1.8 + 0.5 V
+    values = {"rrep_high_nom_v": 1.0, "rrep_low_nom_v": 0.0, "rrep_high_high_v": 2.47,
+              "rrep_low_high_v": 0.0}
+    figures.check_rrep(values, {"nom": 1.8, "high": 1.98})
+    with pytest.raises(FigureError, match="in the high transient"):
+        figures.check_rrep(values, {"nom": 1.8, "high": 1.8})
+
+
+def test_rrep_probe_missing_fails():
+    with pytest.raises(FigureError, match="not printed: rrep_low_fast_v"):
+        figures.check_rrep({"rrep_high_fast_v": 1.0}, {"fast": 1.8})
+
+
+def test_false_state_voids_every_bench(run_folder, capsys):
+    text = (CASES / "transfer.txt").read_text().replace("rrep_high_v = 1.01284e+00",
+                                                        "rrep_high_v = 1.17685e+03")
+    (run_folder / "run.log").write_text(text)
+    for bench in ("transfer", "mismatch"):
+        code, output = run(capsys, bench)
+        assert code == 1 and output.startswith("FAIL: false state"), output
+
+    (run_folder / "run.log").write_text("rrep_high_fast_v = 1.01\nrrep_low_fast_v = -0.1\n"
+                                        "rrep_high_slow_v = 1.01\nrrep_low_slow_v = -0.8\n")
+    code, output = run(capsys, "startup")
+    assert code == 1 and "in the slow transient" in output, output
+
+
+def test_startup_with_its_probes_passes(run_folder, capsys):
+    (run_folder / "run.log").write_text("rrep_high_fast_v = 1.01\nrrep_low_fast_v = -0.1\n"
+                                        "rrep_high_slow_v = 1.01\nrrep_low_slow_v = -0.1\n")
+    assert run(capsys, "startup") == (0, "")
+
+
+@pytest.mark.parametrize("vdd, message", [(None, "SIGNOFF_VDD is not set"),
+                                          ("1,8", "not a voltage"), ("-1.8", "not a positive")])
+def test_supply_voltage_must_be_read(run_folder, capsys, monkeypatch, vdd, message):
+    (run_folder / "run.log").write_text((CASES / "transfer.txt").read_text())
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD")
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    code, output = run(capsys, "mismatch")
+    assert code == 1 and message in output, output

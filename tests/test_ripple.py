@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "encoder"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import encoder_decks as decks  # noqa: E402
@@ -90,24 +91,115 @@ def test_ripple_start_gives_wanted_phase(wanted, period):
     assert ripple.phase(2, ripple.FIRST_NS, period, start) == wanted
 
 
+def all_phases(runs):
+    return [phase for run in runs for phase in run.phases()]
+
+
 def test_passes_step_the_phase():
-    assert ripple.coarse_pass().phases() == ripple.coarse_phases()
+    assert all_phases(ripple.coarse_passes()) == ripple.coarse_phases()
     for worst in WORST_NS:
-        assert ripple.fine_pass(worst).phases() == ripple.fine_phases(worst)
+        assert all_phases(ripple.fine_passes(worst)) == ripple.fine_phases(worst)
+
+
+# ----------------------------------------------------------------------------
+#  Split passes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, sizes", [(16, [4, 4, 4, 4]), (9, [3, 3, 3]), (10, [4, 3, 3]),
+                                          (4, [4]), (5, [3, 2]), (1, [1])])
+def test_part_sizes(count, sizes):
+    assert ripple.part_sizes(count, 4) == sizes
+
+
+@pytest.mark.parametrize("count, largest", [(0, 4), (16, 0)])
+def test_part_sizes_refuse_an_empty_split(count, largest):
+    with pytest.raises(BenchError, match="cannot split"):
+        ripple.part_sizes(count, largest)
+
+
+def test_coarse_parts_cover_every_phase_once():
+    runs = ripple.coarse_passes()
+    phases = all_phases(runs)
+    assert [len(run.phases()) for run in runs] == [6, 5, 5]
+    assert sorted(phases) == [step * COARSE_NS for step in range(16)]
+    assert len(set(phases)) == len(phases) == 16
+
+
+@pytest.mark.parametrize("worst", WORST_NS)
+def test_fine_parts_cover_every_phase_once(worst):
+    runs = ripple.fine_passes(worst)
+    phases = all_phases(runs)
+    assert [len(run.phases()) for run in runs] == [5, 4]
+    assert sorted(phases) == sorted(ripple.fine_phases(worst))
+    assert len(set(phases)) == len(phases) == 9
+    assert worst in phases
+
+
+@pytest.mark.parametrize("worst", WORST_NS)
+def test_every_part_starts_with_a_100na_period(worst):
+    runs = ripple.coarse_passes() + ripple.fine_passes(worst)
+    assert len({run.name for run in runs}) == len(runs)
+    for run in runs:
+        assert run.currents == [1e-7] * run.edges
+        assert len(run.phases()) == run.edges - 1
+        assert 2 <= run.edges <= ripple.COARSE_PART + 1
+        assert run.amplitude == 0.05
+
+
+@pytest.mark.parametrize("worst", WORST_NS)
+def test_deck_text_meets_the_phases(worst):
+    for run in ripple.coarse_passes() + ripple.fine_passes(worst):
+        assert measured_phases(run) == run.phases()
+    assert all_phases(ripple.coarse_passes()) == ripple.coarse_phases()
+    assert all_phases(ripple.fine_passes(worst)) == ripple.fine_phases(worst)
+
+
+def test_merged_parts_keep_the_worst_phase_in_either_order():
+    runs = ripple.coarse_passes()[:2]
+    phases = all_phases(runs)
+    for worst_part in (0, 1):
+        delays = [[None] + [4.0] * len(run.phases()) for run in runs]
+        delays[worst_part][2] = 4.03
+        delays[1 - worst_part][3] = 3.98
+        rows = ripple.measured(runs, delays)
+        assert [phase for _, phase, _ in rows] == phases
+        assert rows[len(runs[0].phases()) * worst_part + 1][0] == runs[worst_part].name
+        rippled = [(phase, delay) for _, phase, delay in rows]
+        assert ripple.shift(4.0, 6.0, rippled) == (pytest.approx(0.5), runs[worst_part].phases()[1])
 
 
 # ----------------------------------------------------------------------------
 #  Decks
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("worst", WORST_NS)
-def test_deck_text_meets_the_phases(worst):
-    assert measured_phases(ripple.coarse_pass()) == ripple.coarse_phases()
-    assert measured_phases(ripple.fine_pass(worst)) == ripple.fine_phases(worst)
+def control(lines):
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+@pytest.mark.parametrize("run", [ripple.clean_pass()] + ripple.coarse_passes() + ripple.fine_passes(25.0),
+                         ids=lambda run: run.name)
+def test_deck_probes_rrep_and_prints_its_cpu_time(run):
+    lines = deck_lines(run)
+    assert ".csparam vdd_level = {vdd}" in lines
+    body = control(lines)
+    stop = ripple.ns(run.stop_ns)
+    transient = decks.transient(stop)
+    assert body[:len(transient)] == transient
+    assert body[len(transient)] == f"  write {run.name}.raw v(clk) v(out)"
+    assert body[-1] == ripple.cpu_line()
+    script = Path(body[-1].split()[-1])
+    assert script.is_absolute() and script == ROOT / "benches" / "run_cpu.sh" and script.is_file()
+    assert "$ROOT" not in "\n".join(lines)
+
+
+def test_cpu_line_needs_the_run_cpu_script(monkeypatch):
+    monkeypatch.setattr(ripple, "CPU_TIME", "  shell sh run_cpu.sh")
+    with pytest.raises(BenchError, match="run_cpu.sh"):
+        ripple.cpu_line()
 
 
 def test_ripple_source_is_100mv_square_at_20mhz():
-    lines = deck_lines(ripple.coarse_pass())
+    lines = deck_lines(ripple.coarse_passes()[0])
     low, high, _, rise, fall, width, period = pulse(lines, "Vrip")
     assert (float(low), float(high)) == (-0.05, 0.05)
     assert (rise, fall, width, period) == (2.0, 2.0, 23.0, 50.0)
@@ -116,8 +208,10 @@ def test_ripple_source_is_100mv_square_at_20mhz():
 
 
 def test_clean_deck_matches_the_coarse_clock():
-    clean, coarse = deck_lines(ripple.clean_pass()), deck_lines(ripple.coarse_pass())
-    assert pulse(clean, "Vclk") == pulse(coarse, "Vclk")
+    clean = deck_lines(ripple.clean_pass())
+    for run in ripple.coarse_passes():
+        assert pulse(clean, "Vclk") == pulse(deck_lines(run), "Vclk")
+    assert pulse(clean, "Vrip")[2:] == pulse(deck_lines(ripple.coarse_passes()[0]), "Vrip")[2:]
     low, high = pulse(clean, "Vrip")[:2]
     assert float(low) == float(high) == 0.0
     assert clean[0].startswith("* ") and "benches/ripple.py" in clean[0]
@@ -176,6 +270,151 @@ def test_missing_delays_raise():
         ripple.span_of(None, 7.0)
     with pytest.raises(FigureError, match="not positive"):
         ripple.span_of(7.0, 2.0)
+
+
+# ----------------------------------------------------------------------------
+#  Run logs
+# ----------------------------------------------------------------------------
+
+VDD = 1.8
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def with_value(text, name, value):
+    found = re.subn(rf"(?m)^{name} = \S+$", f"{name} = {value}", text)
+    assert found[1] == 1, name
+    return found[0]
+
+
+def test_clean_log_passes():
+    log = ripple.RunLog("ripple_coarse_2", case("ripple_run.txt"), VDD)
+    assert (log.cpu_s, log.retried) == (141.27, False)
+
+
+def test_retried_log_passes_and_is_noted(capsys):
+    log = ripple.RunLog("ripple_coarse_2", case("ripple_retried.txt"), VDD)
+    assert (log.cpu_s, log.retried) == (298.64, True)
+    clean = ripple.RunLog("ripple_clean", case("ripple_run.txt"), VDD)
+    ripple.report_logs([clean, log], lambda name: "the clean pass")
+    notes = capsys.readouterr().err.splitlines()
+    assert notes[0] == "note: CPU s per run: ripple_clean 141.3, ripple_coarse_2 298.6"
+    assert len(notes) == 2
+    assert notes[1].startswith(f"note: ripple_coarse_2 was run again with {ripple.FALLBACK}")
+    assert notes[1].endswith("the clean pass")
+
+
+def test_the_deck_echo_marks_a_retry():
+    echo, = [line for line in decks.transient("52u") if line.strip().startswith("echo")]
+    printed = echo.strip().removeprefix("echo").strip().strip('"')
+    assert ripple.RETRIED.search(f"No. of Data Rows : 3\n{printed}\n")
+    assert not ripple.RETRIED.search(case("ripple_run.txt"))
+
+
+@pytest.mark.parametrize("name, value, void", [("rrep_high_v", "2.3001", True),
+                                               ("rrep_high_v", "2.2999", False),
+                                               ("rrep_low_v", "-0.5001", True),
+                                               ("rrep_low_v", "-0.4999", False)])
+def test_rrep_band_edges(name, value, void):
+    text = with_value(case("ripple_run.txt"), name, value)
+    if void:
+        with pytest.raises(BenchError, match=r"^ripple_coarse_2: false state.*R_REP"):
+            ripple.RunLog("ripple_coarse_2", text, VDD)
+    else:
+        ripple.RunLog("ripple_coarse_2", text, VDD)
+
+
+def test_the_band_follows_the_corner_supply():
+    text = with_value(case("ripple_run.txt"), "rrep_high_v", "2.0")
+    ripple.RunLog("ripple_coarse_2", text, 1.6)
+    with pytest.raises(BenchError, match="false state"):
+        ripple.RunLog("ripple_coarse_2", text, 1.4)
+
+
+def test_false_state_after_the_retry_is_void():
+    with pytest.raises(BenchError, match=r"ripple_coarse_2: false state.*312\.4 V"):
+        ripple.RunLog("ripple_coarse_2", case("ripple_false_state.txt"), VDD)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("rrep_high_v = 1.041027e-01\n", ""), "not printed: rrep_high_v"),
+    (lambda text: text.replace("rrep_low_v = -2.15930e-04\n", ""), "not printed: rrep_low_v"),
+    (lambda text: with_value(text, "rrep_high_v", "1.04e-01V"), "not a number"),
+    (lambda text: with_value(text, "rrep_low_v", "nan"), "not finite"),
+    (lambda text: text + "rrep_high_v = 2.0e-01\n", "printed twice"),
+    (lambda text: text.replace("run_cpu_s = 141.27\n", ""), "not printed: run_cpu_s"),
+    (lambda text: with_value(text, "run_cpu_s", "nan"), "not finite"),
+    (lambda text: "", "not printed")])
+def test_missing_or_garbled_log_is_void(change, message):
+    with pytest.raises(BenchError, match=f"ripple_coarse_2: .*{message}"):
+        ripple.RunLog("ripple_coarse_2", change(case("ripple_run.txt")), VDD)
+
+
+def test_read_logs_names_every_void_run(tmp_path):
+    (tmp_path / "ripple_clean.log").write_text(case("ripple_run.txt"))
+    (tmp_path / "ripple_coarse_1.log").write_text(case("ripple_false_state.txt"))
+    (tmp_path / "ripple_coarse_2.log").write_text(case("ripple_retried.txt"))
+    names = ["ripple_clean", "ripple_coarse_1", "ripple_coarse_2", "ripple_coarse_3"]
+    with pytest.raises(BenchError) as error:
+        ripple.read_logs(tmp_path, names, VDD)
+    text = str(error.value)
+    assert "ripple_coarse_1: false state" in text and "ripple_coarse_3: cannot read its log" in text
+    assert "ripple_clean" not in text and "ripple_coarse_2" not in text
+    logs = ripple.read_logs(tmp_path, ["ripple_clean", "ripple_coarse_2"], VDD)
+    assert [log.retried for log in logs] == [False, True]
+
+
+@pytest.mark.parametrize("vdd", ["1.8V", "nan", "-1.8", "0"])
+def test_unreadable_supply_fails(tmp_path, vdd):
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path),
+               "SIGNOFF_NETLIST": str(tmp_path), "SIGNOFF_VDD": vdd}
+    with pytest.raises(BenchError, match="SIGNOFF_VDD"):
+        ripple.Setting(environ)
+
+
+def fake_ngspice(folder, bin_folder):
+    """An ngspice that prints NAME.fake of the run folder, or default.fake."""
+    fake = bin_folder / "ngspice"
+    bin_folder.mkdir()
+    fake.write_text('#!/bin/sh\nname=$(basename "$2" .sp)\n'
+                    'if [ -f "$name.fake" ]; then cat "$name.fake"; else cat default.fake; fi\n')
+    fake.chmod(0o755)
+    (folder / "default.fake").write_text(case("ripple_run.txt"))
+
+
+def signoff_environment(monkeypatch, tmp_path, vdd="1.8"):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(".subckt log_encoder vdd vss clk iin out\n.ends\n")
+    for name, value in (("DIR", folder), ("HEADER", tmp_path / "header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice"), ("VDD", vdd)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    fake_ngspice(folder, tmp_path / "bin")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
+    return folder
+
+
+def test_false_state_fails_the_command(tmp_path, monkeypatch, capsys):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    (folder / "ripple_coarse_3.fake").write_text(case("ripple_false_state.txt"))
+    assert ripple.main() == 1
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 1
+    assert out[0].startswith("FAIL: ripple_coarse_3: false state: an inner node of R_REP reached 312.4 V")
+    for name in ["ripple_clean"] + [f"ripple_coarse_{number}" for number in range(1, 4)]:
+        assert (folder / f"{name}.log").is_file()
+    assert not list(folder.glob("ripple_fine*"))
+
+
+def test_missing_probe_fails_the_command(tmp_path, monkeypatch, capsys):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    (folder / "ripple_clean.fake").write_text(case("ripple_run.txt").replace("rrep_low_v", "rrep_lo_v"))
+    assert ripple.main() == 1
+    assert capsys.readouterr().out.startswith("FAIL: ripple_clean: not printed: rrep_low_v")
 
 
 # ----------------------------------------------------------------------------

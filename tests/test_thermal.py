@@ -10,10 +10,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import encoder_decks as decks  # noqa: E402
+import ripple  # noqa: E402
 import thermal  # noqa: E402
 from encoder_figures import FigureError  # noqa: E402
 from ripple import BenchError  # noqa: E402
 from thermal import NetlistError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "encoder"
 
 NETLIST = """\
 * test netlist
@@ -124,7 +128,18 @@ def test_deck_sets_one_temperature(scaled):
     assert "benches/thermal.py" in lines[0]
     assert ("tc1 and tc2 because ngspice applies neither" in lines[0]) == scaled
     assert stop == pytest.approx(32e-6)
-    assert [line.split()[-1] for line in lines if line.strip().startswith("tran")] == ["uic"]
+    assert [line.split()[-1] for line in lines if line.strip().startswith("tran")] == ["uic", "uic"]
+
+
+@pytest.mark.parametrize("scaled", [True, False])
+def test_deck_probes_rrep_and_prints_its_cpu_time(scaled):
+    lines, _ = thermal.deck("thermal_kit_85", 85, "header.spice", "cells.spice", scaled)
+    assert ".csparam vdd_level = {vdd}" in lines
+    body = lines[lines.index(".control") + 1:lines.index(".endc")]
+    transient = decks.transient("32u")
+    assert body[:len(transient)] == transient
+    assert body[len(transient):] == ["  write thermal_kit_85.raw v(clk) v(out)", ripple.cpu_line()]
+    assert Path(body[-1].split()[-1]) == ROOT / "benches" / "run_cpu.sh"
 
 
 def test_log_at_another_temperature_fails(tmp_path):
@@ -138,3 +153,70 @@ def test_log_at_another_temperature_fails(tmp_path):
     log.write_text("no analysis\n")
     with pytest.raises(BenchError):
         thermal.check_temperature(log, 85)
+
+
+# ----------------------------------------------------------------------------
+#  Runs
+# ----------------------------------------------------------------------------
+
+SHEET_LOG = """
+Circuit: * log encoder thermal bench, sheet resistance probe, written by benches/thermal.py
+
+sheet = 2.000000e+03
+run_cpu_s = 0.02
+"""
+
+
+def test_retried_runs_name_their_kind():
+    assert thermal.compared("thermal_kit_m40") == "the other kit runs"
+    assert thermal.compared("thermal_85") == "the other scaled runs"
+
+
+def signoff_environment(monkeypatch, tmp_path):
+    """A run folder with an ngspice that prints NAME.fake, or default.fake, as its log."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(
+        NETLIST + ".subckt log_encoder vdd vss clk iin out\n.ends log_encoder\n")
+    for name, value in (("DIR", folder), ("HEADER", tmp_path / "header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice"), ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text('#!/bin/sh\nname=$(basename "$2" .sp)\n'
+                    'if [ -f "$name.fake" ]; then cat "$name.fake"; else cat default.fake; fi\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    (folder / "thermal_sheet.fake").write_text(SHEET_LOG)
+    (folder / "default.fake").write_text((CASES / "thermal_run.txt").read_text())
+    return folder
+
+
+def test_sheet_probe_prints_its_cpu_time(tmp_path, monkeypatch):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    setting = ripple.Setting()
+    assert thermal.sheet_resistance(setting) == 2000.0
+    lines = (folder / "thermal_sheet.sp").read_text().splitlines()
+    assert lines[lines.index(".endc") - 1] == ripple.cpu_line()
+
+
+def test_false_state_fails_the_command(tmp_path, monkeypatch, capsys):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    text = (CASES / "thermal_run.txt").read_text()
+    (folder / "thermal_kit_85.fake").write_text(text.replace("rrep_low_v = -1.93204e-04",
+                                                             "rrep_low_v = -2.76011e+02"))
+    assert thermal.main() == 1
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 1
+    assert out[0].startswith("FAIL: thermal_kit_85: false state: an inner node of R_REP reached -276 V")
+    assert len(list(folder.glob("thermal*.log"))) == 7
+
+
+def test_missing_probe_fails_the_command(tmp_path, monkeypatch, capsys):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    text = (CASES / "thermal_run.txt").read_text()
+    (folder / "thermal_m40.fake").write_text(text.replace("rrep_high_v = 1.000418e+00\n", ""))
+    assert thermal.main() == 1
+    assert capsys.readouterr().out.startswith("FAIL: thermal_m40: not printed: rrep_high_v")

@@ -34,7 +34,11 @@ start-up circuit, a block of the cells bias_core and bias_res
 comparator and the reference, with the pins VDD, VSS, CLK, IIN and OUT and
 no ideal element (doc/log_encoder.rst). Its benches (transfer, mismatch,
 supply, ripple, thermal and startup) run on its schematic until it is laid
-out, and the figures they give are in its datasheet.
+out, and the figures they give are in its datasheet. Every encoder
+transient guards against a numerical false state of the kit's
+res_xhigh_po model (section 7 of that datasheet). The study of its delay
+sigma at 100 nA, which led to the four-unit devices of the reference, is
+in study/delay_sigma/.
 
 Devices are sized with the ACM hand equations of todas.acm, whose parameters
 (I_SH, n, V_T0, xi, A_VT and A_ISH of nfet_01v8 and pfet_01v8 at tt, ss and ff)
@@ -62,7 +66,10 @@ in doc/checks.rst.
 lengths, about six minutes on eight cores) and rewrites data/acm/ and the
 plots and tables under doc/acm/; CI runs only a reduced refit at tt.
 `make datasheets` runs the sign-off and each cell's shortest bench at the
-crossings, and rewrites the generated tables of the datasheets.
+crossings, and rewrites the generated tables of the datasheets, the table
+of each bench's CPU time among them. Every ngspice run of a bench prints
+its own CPU time (benches/run_cpu.sh), and CI prints the core-minutes of
+each stage.
 
 ## Sign-off
 
