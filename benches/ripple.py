@@ -54,6 +54,9 @@ TIMEOUT_S = 3600
 # Run CPU time script, named by its full path in each deck
 RUN_CPU = HERE / "run_cpu.sh"
 
+# lines of a run whose step collapsed, which is run once more
+STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
+
 # Echoed by a transient that was run again with the fallback method
 RETRIED = re.compile(r"^\s*note: R_REP left its band", re.M)
 
@@ -273,42 +276,66 @@ class Setting:
         (self.folder / ".spiceinit").write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
 
 
+def run_batch(folder, names):
+    """ngspice -b on each NAME.sp in folder side by side; the failure of each, or None."""
+    started = []
+    for name in names:
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+        log = open(folder / f"{name}.log", "w")
+        # line buffered, so a message on stderr cannot split a printed number
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        started.append((name, process, log, time.monotonic()))
+    failures = {}
+    for name, process, log, begun in started:
+        try:
+            code = process.wait(timeout=max(1.0, TIMEOUT_S - (time.monotonic() - begun)))
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            code = None
+        log.close()
+        if code is None:
+            failures[name] = f"{name}: ngspice still running after {TIMEOUT_S} s, stopped"
+        elif code != 0:
+            failures[name] = f"{name}: ngspice exit code {code}; see {folder / (name + '.log')}"
+        else:
+            text = (folder / f"{name}.log").read_text(errors="replace")
+            bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+            failures[name] = f"{name}: ngspice printed {bad[0][:160]!r}" if bad else None
+            if bad and all(STOPPED.search(line) for line in bad):
+                failures[name] = STOPPED
+    return failures
+
+
 def run_decks(folder, names, parallel=None):
     """ngspice -b on each NAME.sp in folder, parallel at a time (all at once by default).
 
-    Raises BenchError on any failure.
+    A run whose step collapsed is run once more with the fallback method,
+    its first log kept as NAME_stopped.log. Raises BenchError on any other
+    failure, or when the second run fails too.
     """
     names = list(names)
     parallel = parallel or len(names)
     for index in range(0, len(names), parallel):
-        started = []
-        for name in names[index:index + parallel]:
-            (folder / f"{name}.raw").unlink(missing_ok=True)
-            log = open(folder / f"{name}.log", "w")
-            # line buffered, so a message on stderr cannot split a printed number
-            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            started.append((name, process, log, time.monotonic()))
-        failure = None
-        for name, process, log, begun in started:
-            try:
-                code = process.wait(timeout=max(1.0, TIMEOUT_S - (time.monotonic() - begun)))
-            except subprocess.TimeoutExpired:
-                process.kill()
-                process.wait()
-                code = None
-            log.close()
-            if failure:
-                continue
-            if code is None:
-                failure = f"{name}: ngspice still running after {TIMEOUT_S} s, stopped"
-            elif code != 0:
-                failure = f"{name}: ngspice exit code {code}; see {folder / (name + '.log')}"
-            else:
-                text = (folder / f"{name}.log").read_text(errors="replace")
-                bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-                if bad:
-                    failure = f"{name}: ngspice printed {bad[0][:160]!r}"
+        failures = run_batch(folder, names[index:index + parallel])
+        stopped = [name for name, failure in failures.items() if failure is STOPPED]
+        for name in stopped:
+            deck = folder / f"{name}.sp"
+            text = deck.read_text()
+            if OPTIONS not in text.splitlines():
+                raise BenchError(f"{name}: its step collapsed, and its deck holds no {OPTIONS!r} to change")
+            (folder / f"{name}.log").rename(folder / f"{name}_stopped.log")
+            deck.write_text(text.replace(OPTIONS + "\n", f".options reltol=1e-4 {FALLBACK}\n", 1))
+            # signoff takes ngspice's failure words in a command's output as a
+            # failed run; this run is replaced, so the note does not quote them
+            note(f"{name}: the time step collapsed, run again with {FALLBACK}; "
+                 f"the first log is {name}_stopped.log")
+        if stopped:
+            failures |= run_batch(folder, stopped)
+        failure = next((failure for failure in failures.values() if failure), None)
+        if failure is STOPPED:
+            failure = "the time step of a run collapsed twice"
         if failure:
             raise BenchError(failure)
 

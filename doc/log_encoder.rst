@@ -97,7 +97,8 @@ a third of the run time of a 2 ns limit in a trial run. Against a 1 ns
 limit at the default reltol it moved the 1 uA and 10 nA delays by 0.3 to 6 ns at tt and ss and
 by 2.5 ns and 26 ns at ff (two periods, 1 uA then 10 nA, run outside the
 sign-off). The 10 nA delay at ff therefore carries a numerical spread of up
-to 0.6 % of the span.
+to 0.6 % of the span. Those figures were taken with the trapezoidal rule;
+the benches now integrate with gear (section 7).
 
 The benches are listed below.
 
@@ -219,7 +220,7 @@ the reset switch included.
 6 Changes Made on the Netlist
 =============================
 
-Three rows or budgets were missed by the first runs of the benches on the
+Four rows or budgets were missed by the runs of the benches on the
 netlist, and the circuit or the bench was mended as listed below. Each
 figure comes from a `signoff sim` run of the bench named, on the schematic.
 
@@ -253,6 +254,14 @@ figure comes from a `signoff sim` run of the bench named, on the schematic.
        every bench, and the clean 100 nA period of the ripple bench follows
        a 100 nA period.
      - see section 4
+   * - delay sigma at 100 nA of 1.60 % of the span (mismatch, and the
+       study of section 8)
+     - The reference current spread by 16 % (one sigma), and the reset
+       width and the comparator's latency with it.
+     - every device of the beta multiplier four units; the delay
+       capacitor of rows_reset W 3.4 um in place of W 3.0 um, to keep the
+       reset pulse at 284 ns
+     - see section 8
 
 R_T was not raised for the span at ff, because IIN reaches 1.35 V at ss and
 -40 C already and the comparator's input range ends at 1.4 V.
@@ -282,9 +291,13 @@ more with the trapezoidal rule, and gear is set again for what follows.
 The bench prints the range (rrep_high_v and rrep_low_v, with a suffix
 where a deck holds several transients), and its post script, or the
 command itself, voids the run with a message that names the false state
-when the range is still outside the band. A run that stops with "Timestep
-too small" is void through signoff's own reading of the log, and is not
-run again.
+when the range is still outside the band. A deck bench's run that stops
+with "Timestep too small" is void through signoff's own reading of its
+log. The ripple and thermal commands read their own runs' logs, so they
+run such a run once more with the trapezoidal rule, keep the first log as
+NAME_stopped.log and print a note; in the sign-off run at commit e93f5d0
+the scaled 27 C run of the thermal bench at tt stopped at the second CLK
+edge with gear, and ran to its end with the trapezoidal rule.
 
 The trapezoidal rule with the guard alone was tried first. In the
 sign-off run of the changed circuit (section 8) it ran mismatch sample 2
@@ -500,8 +513,12 @@ signoff/pending.
 * The supply current stays above the plan's budget of 1.2 uA
   (todas:encoder:supply_budget), inside the specification's 4 uA.
 * The crossings of the encoder are not run yet (todas:crossings:log_encoder).
-* In the mismatch bench at tt, one of the 40 samples (seed 1) leaves CT at
-  -0.66 V from its second period on, and OUT never rises again, so the
-  delay sigma and the per-sample rows have no figure
-  (todas:encoder:mismatch_false_state). Starting every transient from
-  discharged nodes mended two such samples of an earlier run, not this one.
+* Gear moves a clean sample's delays by up to 2.6 ns against the settings
+  before, so the test that holds them to 1 ns is a listed miss
+  (todas:case:gear_moves_clean_delays, section 7).
+* The four-unit devices of the reference take about 510 um2 more than the
+  plan's area target for it (todas:encoder:bias_area).
+* The delay sigma goal, 2 % of the typical span, is judged on the
+  extracted block, which is not drawn yet
+  (encoder:goals:delay_sigma_pct). On the schematic it reads
+  {GOAL_FIGURE}.

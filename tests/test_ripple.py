@@ -379,7 +379,8 @@ def fake_ngspice(folder, bin_folder):
     fake = bin_folder / "ngspice"
     bin_folder.mkdir()
     fake.write_text('#!/bin/sh\nname=$(basename "$2" .sp)\n'
-                    'if [ -f "$name.fake" ]; then cat "$name.fake"; else cat default.fake; fi\n')
+                    'if [ -f "$name.once" ]; then cat "$name.once"; rm "$name.once"\n'
+                    'elif [ -f "$name.fake" ]; then cat "$name.fake"; else cat default.fake; fi\n')
     fake.chmod(0o755)
     (folder / "default.fake").write_text(case("ripple_run.txt"))
 
@@ -442,3 +443,45 @@ def test_unset_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ripple.main() == 1
     assert capsys.readouterr().out.startswith("FAIL: not set: SIGNOFF_DIR")
+
+
+STOPPED_LOG = """doAnalyses: TRAN:  Timestep too small; time = 1.2002e-05, timestep = 1.25e-20: trouble with node "xdut.xcomp.g3"
+tran simulation(s) aborted
+run_cpu_s = 42.07
+"""
+
+
+def stopped_deck(folder, name):
+    (folder / f"{name}.sp").write_text(f"* test deck\n{ripple.OPTIONS}\n.end\n")
+    (folder / f"{name}.once").write_text(STOPPED_LOG)
+
+
+def test_collapsed_step_is_run_again_with_the_fallback(tmp_path, monkeypatch, capsys):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    for name in ("first", "second"):
+        (folder / f"{name}.sp").write_text(f"* test deck\n{ripple.OPTIONS}\n.end\n")
+    stopped_deck(folder, "second")
+    ripple.run_decks(folder, ["first", "second"], 2)
+    assert (folder / "second_stopped.log").read_text() == STOPPED_LOG
+    assert "Timestep" not in (folder / "second.log").read_text()
+    assert f".options reltol=1e-4 {ripple.FALLBACK}" in (folder / "second.sp").read_text()
+    assert ripple.OPTIONS in (folder / "first.sp").read_text()
+    notes = capsys.readouterr().err
+    assert "second: the time step collapsed" in notes
+    assert not re.search(r"Timestep too small|simulation\\(s\\) aborted", notes)
+
+
+def test_step_collapsed_twice_fails(tmp_path, monkeypatch):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    stopped_deck(folder, "again")
+    (folder / "again.fake").write_text(STOPPED_LOG)
+    with pytest.raises(BenchError, match="collapsed twice"):
+        ripple.run_decks(folder, ["again"])
+
+
+def test_collapsed_step_without_the_options_line_fails(tmp_path, monkeypatch):
+    folder = signoff_environment(monkeypatch, tmp_path)
+    stopped_deck(folder, "bare")
+    (folder / "bare.sp").write_text("* test deck\n.end\n")
+    with pytest.raises(BenchError, match="holds no"):
+        ripple.run_decks(folder, ["bare"])
