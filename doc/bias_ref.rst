@@ -128,10 +128,13 @@ reference now takes 2,015 um2 of drawn cells (bias_res 591 um2) against the plan
 The bench benches/bias_ref.sp ramps VDD from discharged nodes in 1 us and
 reads the drain current of a W 0.42 um L 4 um nfet on VBN with its drain at
 VDD and of a pfet on VBP with its drain at VSS. The nfet copy reads about
-10 % high against the reference diode because of its drain voltage. The
-start-up time runs from the start of the ramp to 90 % of the final current.
-The reference at ss and -40 C (79 nA) and at ff and 85 C (148 nA) spans
-0.8 to 1.5 times its typical value. The resistor's temperature coefficient is
+18 % high against the reference diode's 103 nA at tt (study run of the
+log encoder's datasheet, section 8): about half of that comes from its
+drain voltage and half from the four-unit diode, whose stacked units need
+a higher gate voltage than one unit for the same current. The start-up
+time runs from the start of the ramp to 90 % of the final current. The
+copy at ss and -40 C (87.8 nA) and at ff, 85 C and 1.62 V (164.8 nA)
+spans 0.72 to 1.35 times its typical value. The resistor's temperature coefficient is
 not applied by ngspice (section 4 of the log encoder's datasheet), so the
 rise with temperature is that of the nfet pair alone.
 

@@ -139,11 +139,11 @@ The figures that decided are listed below.
      - 12.6 from the 25 samples inside a window of -24 to +20 mV, the
        other 15 outside it
      - 3.4 from 39 samples, one tripped during the fall of CT
-     - 0.72
+     - 0.68
    * - mean offset, same samples (mV)
      - -1.6
      - +3.6, growing with the time since the reset
-     - -0.30 without mismatch
+     - -0.25 without mismatch
    * - load on CT, 0.1 to 1.0 V (fF)
      - 28 to 43
      - 4.2 to 6.5
@@ -237,7 +237,7 @@ signoff/pending.
   schematic and the deep n-well round the load and logic is not drawn.
 * The sum of the six cells' areas is about 9,400 um2, against 3,500 um2 that
   the plan allots to the comparator with its bias and logic.
-* The offset sigma of 0.72 mV from the sign-off's 40 samples has little
+* The offset sigma of 0.68 mV from the sign-off's 40 samples has little
   margin. A draw of 40 other seeds of the same stages, before the clamp of
   the Schmitt's input was added, read 1.08 mV.
 * The delay shift under supply ripple is measured on the encoder by its

@@ -432,14 +432,18 @@ or run that covers each now, or with the pending row that holds it.
        branch where the kit's res_xhigh_po body turns negative, and OUT
        never rises again (mismatch sample 1 at tt).
      - high
-     - Every encoder transient prints the range of the R_REP nodes, runs
-       once more with method=gear when it leaves -0.5 V to VDD + 0.5 V, and
-       is void with a named reason if it leaves again; the kit's models
-       are used as supplied.
-     - tests/test_false_state.py (a clean sample within 1 ns of the plain
-       transient), tests/test_encoder_decks.py and
-       tests/test_encoder_figures.py (the guard in every deck, the band
-       just past each edge); {M1_RUN}
+     - Every encoder transient integrates with gear, prints the range of
+       the R_REP nodes, runs once more with the trapezoidal rule when it
+       leaves -0.5 V to VDD + 0.5 V, and is void with a named reason if it
+       leaves again; the kit's models are used as supplied.
+     - tests/test_false_state.py (the guard within 1 ns of the plain
+       transient; within 1 ns of the trapezoidal settings before is the
+       listed miss todas:case:gear_moves_clean_delays),
+       tests/test_encoder_decks.py and
+       tests/test_encoder_figures.py (the guard in every deck, the band just
+       past each edge); the sign-off run at commit 89b4ce2 (all 40 mismatch
+       samples give figures, one run again) and a draw of 40 other seeds
+       (none void, two run again), doc/log_encoder.rst, section 7
    * - M2
      - The delay sigma at 100 nA is 1.61 % of the span against 2 %, with
        the aim at 1.5 %.
@@ -447,8 +451,10 @@ or run that covers each now, or with the pending row that holds it.
      - Study of the terms (study/delay_sigma/); the reference current's
        16 % spread was the largest, and every device of the beta
        multiplier is now four units.
-     - {M2_RUN}; the study's report in study/delay_sigma/results/ and
-       doc/log_encoder.rst, section 8
+     - stretch row delay_sigma of the sign-off run at commit 89b4ce2, 48.3 ns
+       or 0.86 % of the typical span on the schematic; the extracted goal is
+       pending encoder:goals:delay_sigma_pct; the study's report in
+       study/delay_sigma/results/ and doc/log_encoder.rst, section 8
    * - M3
      - With the resistor's temperature coefficient the crossings miss the
        delay window.
@@ -471,15 +477,17 @@ or run that covers each now, or with the pending row that holds it.
      - Benches in their short form, each run's CPU time printed, the ripple
        bench's phases split over transients run two at a time, and the
        core-minutes of every CI stage printed.
-     - {R43_RUN}; the bench table of doc/log_encoder.rst, section 9, from
-       that run; tests/test_datasheet_tables.py and tests/test_run_cpu.py
+     - the sign-off run at commit 89b4ce2, 23.9 minutes and 186 core-minutes
+       on 8 cores, and the stage times and core-minutes that .ci/run prints;
+       the bench table of doc/log_encoder.rst, section 9, from that run;
+       tests/test_datasheet_tables.py and tests/test_run_cpu.py
    * - R4-4
      - Five currents read 0.77 to 0.83 of the nine-point linearity.
      - medium
-     - The mismatch bench keeps the nine currents after one start-up
-       period.
-     - tests/test_encoder_decks.py (nine measured periods after one
-       start-up period); stretch row linearity_samples, {R44_RUN}
+     - The mismatch bench keeps the nine currents after one start-up period.
+     - tests/test_encoder_decks.py (nine measured periods after one start-up
+       period); stretch row linearity_samples, 1.75 % at most over the 40
+       samples of the sign-off run at commit 89b4ce2
    * - R4-5
      - A trimmed C_T would break the stacked array.
      - medium

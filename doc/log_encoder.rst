@@ -11,7 +11,7 @@ of an OUT edge after each rising edge of a 100 kHz clock. The delay is
    t_RST + R_T C_T ln(I0 / Iin) + t_latency,
 
 with I0 = V0 / R_T and V0 the supply. At each CLK rising edge rows_reset
-makes a reset pulse RSTB of about 280 ns, during which a pfet switch charges
+makes a reset pulse RSTB of about 290 ns, during which a pfet switch charges
 the timing capacitor C_T to VDD and the comparator cancels its offset. After
 the pulse, C_T discharges through R_T straight to VSS. Iin flows through
 R_REP, which is matched to R_T in one ABBA resistor array, so the IIN pin
@@ -207,8 +207,8 @@ that the check must catch.
 **Span at tt.** The delay line is ln(I0/Iin) times R_T C_T, so the span is
 R_T C_T ln(100) plus the change of the latency from 1 uA to 10 nA. In the
 sign-off run of section 4 at tt, R_T C_T fitted to the CT waveform is
-1.191 us and the latency grows from 0.184 us to 0.332 us, so the span is
-1.191 x 4.605 + 0.148 = 5.631 us by hand, against 5.635 us from the
+1.191 us and the latency grows from 0.168 us to 0.295 us, so the span is
+1.191 x 4.605 + 0.126 = 5.609 us by hand, against 5.610 us from the
 delays. The extracted timing core alone gives R_T C_T of 1.299 us in the
 same run (timing_tau bench), or 5.981 us times ln(100). Its CT node holds
 0.13 pF of wiring and plate edges besides the 1.17 pF drawn, which the
@@ -295,9 +295,10 @@ when the range is still outside the band. A deck bench's run that stops
 with "Timestep too small" is void through signoff's own reading of its
 log. The ripple and thermal commands read their own runs' logs, so they
 run such a run once more with the trapezoidal rule, keep the first log as
-NAME_stopped.log and print a note; in the sign-off run at commit e93f5d0
-the scaled 27 C run of the thermal bench at tt stopped at the second CLK
-edge with gear, and ran to its end with the trapezoidal rule.
+NAME_stopped.log and print a note. The scaled 27 C run of the thermal
+bench at tt stops at the second CLK edge with gear (sign-off run at commit
+e93f5d0, where it left the thermal rows at tt without a figure) and runs
+to its end with the trapezoidal rule (sign-off run of section 4).
 
 The trapezoidal rule with the guard alone was tried first. In the
 sign-off run of the changed circuit (section 8) it ran mismatch sample 2
@@ -357,8 +358,22 @@ The counts of runs that were run again or void are listed below.
      - Samples or runs
      - Run again
      - Void
-   * - {FS_CI}
-   * - {FS_HELD}
+   * - mismatch, the 40 samples of the sign-off run at commit 89b4ce2
+     - 40
+     - 1 (sample 26)
+     - 0
+   * - transfer, supply, startup, ripple and thermal at tt, ss and ff, the
+       same run
+     - 47 ngspice runs
+     - 2 transients (supply and startup at ss), and the thermal bench's
+       scaled 27 C run at tt after its time step collapsed
+     - 0
+   * - mismatch, 40 other samples (seeds 10001 to 10040, `signoff sim
+       signoff/encoder.toml mismatch --schematic --seed 1` on the circuit
+       and decks of commit e93f5d0)
+     - 40
+     - 2
+     - 0
 
 8 Delay Sigma at 100 nA
 =======================
@@ -481,7 +496,9 @@ shift at ss rose from 2.94 % to 3.56 %, against the stretch row's 3 %
 --schematic`). The delay capacitor of rows_reset went from W 3.0 um to
 W 3.4 um, which brought the pulse back to 284 ns and the supply shift at
 ss to 2.93 %. The sign-off run of section 4 gives the delay sigma of the
-mismatch bench itself, {SIGMA_SIGNOFF}.
+mismatch bench itself, 48.3 ns or 0.86 % of the typical span of 5.610 us,
+against the specification's 2 % and the 1.2 % that the change aimed at.
+The 40 other samples of section 7 read 36.0 ns.
 
 9 Cost of the Benches
 =====================
@@ -495,7 +512,20 @@ outside the sign-off).
 
 .. include:: log_encoder/costs.rst
 
-{BUDGET}
+The sign-off run at commit 89b4ce2 took 23.9 minutes of wall time on 8
+cores and 186 core-minutes of user and system time, against the plan's
+25 minutes on the schematic. The CI run of commit dd64687 had taken 44
+minutes and 239 core-minutes of user time, its longest run (a ripple pass
+of 17 periods) 28 minutes. Of the short forms, the primitive and
+comparator benches fell from 34.9 to 10.5 CPU-minutes (sums of their
+runs' CPU time at commit dd64687 and after, each bench run alone by
+`signoff sim` outside the sign-off), and the start-up bench's 10 ms ramp
+from 575 s to 115 s of CPU a run. The ripple bench's longest run is now
+7 periods. The mismatch bench's one start-up period saves one period in
+eleven. The margin to the 25 minutes is small. Most of the time goes to
+the ripple and mismatch benches, and the table's CPU times are taken under
+the sign-off's own load, which makes a run take more CPU time than alone
+(1.4 times with eight runs side by side, above).
 
 10 Open Items
 =============
@@ -520,5 +550,5 @@ signoff/pending.
   plan's area target for it (todas:encoder:bias_area).
 * The delay sigma goal, 2 % of the typical span, is judged on the
   extracted block, which is not drawn yet
-  (encoder:goals:delay_sigma_pct). On the schematic it reads
-  {GOAL_FIGURE}.
+  (encoder:goals:delay_sigma_pct). On the schematic it reads 0.86 %
+  (48.3 ns over 5.610 us, sign-off run at commit 89b4ce2).

@@ -14,12 +14,16 @@ the switch on.
 
 The pulse is RSTB = NAND(CLK, XB). While CLK is low, DN is held at VDD and XB
 is high. When CLK rises, RSTB falls at once and DN starts to discharge
-through a starved pull-down into the MOS capacitor CD (nfet W 3 um, L 2 um).
+through a starved pull-down into the MOS capacitor CD (nfet W 3.4 um, L 2 um).
 When DN has fallen, two inverters square it up into XB, which ends the pulse.
 Every stage whose input is a slow node (DN, X) has a starving nfet on VBN in
 its pull-down path, so its crossover current cannot exceed the starving
 current. The starving devices are W 0.84 um L 4 um, twice the W 0.42 um L 4 um
-bias diode that sets VBN, so they carry twice its reference current.
+bias diode that sets VBN, so they carry twice its reference current. CD
+was W 3 um until the diodes of the reference became four units each, whose
+gate voltage makes the copies draw about 9 % more; at W 3.4 um the pulse
+is back near its earlier width (section 8 of the log encoder's
+datasheet).
 
 The devices are listed below.
 
@@ -39,7 +43,7 @@ The devices are listed below.
      - NS1, VBN, VSS
      - starves the discharge of DN
    * - cd
-     - nfet, 3/2
+     - nfet, 3.4/2
      - VSS, DN, VSS
      - delay capacitor
    * - mpb, mnb, msb
