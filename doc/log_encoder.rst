@@ -394,8 +394,11 @@ reset width. The figures come from study/delay_sigma/run_all.sh and
 study/delay_sigma/report.py, whose outputs are in
 study/delay_sigma/results/.
 
-The table below gives the terms before the change (netlist of commit
-dd64687) and with the four-unit reference devices.
+The study's decks integrate with the trapezoidal rule at the benches'
+earlier settings, and run a run once more with gear when R_REP leaves its
+band or the step collapses. The table below gives the terms before the
+change (netlist of commit dd64687) and with the four-unit reference
+devices, before the delay capacitor of rows_reset was widened.
 
 .. list-table::
    :header-rows: 1
