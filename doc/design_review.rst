@@ -414,9 +414,10 @@ now, or with its pending row where that part is not built yet.
 5 Findings of the Fifth Round of the Plan
 =========================================
 
-The fifth round measured the encoder on its schematic and reviewed the
-plan again before the layout. Its findings are listed below with the test
-or run that covers each now, or with the pending row that holds it.
+The fifth round ran the encoder's schematic outside CI (findings M), and
+one reviewer then read the requirements and the whole plan before the
+layout (findings R4). Its findings are listed below with the test or run
+that covers each now, or with the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
