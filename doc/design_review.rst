@@ -478,9 +478,10 @@ that covers each now, or with the pending row that holds it.
      - Benches in their short form, each run's CPU time printed, the ripple
        bench's phases split over transients run two at a time, and the
        core-minutes of every CI stage printed.
-     - the sign-off run at commit 89b4ce2, 23.9 minutes and 186 core-minutes
-       on 8 cores, and the stage times and core-minutes that .ci/run prints;
-       the bench table of doc/log_encoder.rst, section 9, from that run;
+     - the sign-off run at commit 89b4ce2, 23.9 minutes and 186 core-minutes,
+       and the CI run of commit cd41ef7, 21.1 minutes and 166 core-minutes on
+       8 cores, and the stage times and core-minutes that .ci/run prints; the
+       bench table of doc/log_encoder.rst, section 9, from that run;
        tests/test_datasheet_tables.py and tests/test_run_cpu.py
    * - R4-4
      - Five currents read 0.77 to 0.83 of the nine-point linearity.

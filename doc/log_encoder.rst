@@ -517,7 +517,9 @@ outside the sign-off).
 
 The sign-off run at commit 89b4ce2 took 23.9 minutes of wall time on 8
 cores and 186 core-minutes of user and system time, against the plan's
-25 minutes on the schematic. The CI run of commit dd64687 had taken 44
+25 minutes on the schematic. In the CI run of commit cd41ef7 on a clean
+clone with an empty HOME the sign-off stage took 21.1 minutes and 166
+core-minutes, and the whole run 22.9 minutes and 168 core-minutes. The CI run of commit dd64687 had taken 44
 minutes and 239 core-minutes of user time, its longest run (a ripple pass
 of 17 periods) 28 minutes. Of the short forms, the primitive and
 comparator benches fell from 34.9 to 10.5 CPU-minutes (sums of their
