@@ -516,21 +516,21 @@ outside the sign-off).
 .. include:: log_encoder/costs.rst
 
 The sign-off run at commit 89b4ce2 took 23.9 minutes of wall time on 8
-cores and 186 core-minutes of user and system time, against the plan's
-25 minutes on the schematic. In the CI run of commit cd41ef7 on a clean
-clone with an empty HOME the sign-off stage took 21.1 minutes and 166
-core-minutes, and the whole run 22.9 minutes and 168 core-minutes. The CI run of commit dd64687 had taken 44
-minutes and 239 core-minutes of user time, its longest run (a ripple pass
-of 17 periods) 28 minutes. Of the short forms, the primitive and
-comparator benches fell from 34.9 to 10.5 CPU-minutes (sums of their
-runs' CPU time at commit dd64687 and after, each bench run alone by
-`signoff sim` outside the sign-off), and the start-up bench's 10 ms ramp
-from 575 s to 115 s of CPU a run. The ripple bench's longest run is now
-7 periods. The mismatch bench's one start-up period saves one period in
-eleven. The margin to the 25 minutes is small. Most of the time goes to
-the ripple and mismatch benches, and the table's CPU times are taken under
-the sign-off's own load, which makes a run take more CPU time than alone
-(1.4 times with eight runs side by side, above).
+cores and 186 core-minutes of user and system time, against the plan's 25
+minutes on the schematic. In the CI run of commit cd41ef7 on a clean clone
+with an empty HOME the sign-off stage took 21.1 minutes and 166 core-
+minutes, and the whole run 22.9 minutes and 168 core-minutes. The CI run of
+commit dd64687 had taken 44 minutes and 239 core-minutes of user time, its
+longest run (a ripple pass of 17 periods) 28 minutes. Of the short forms,
+the primitive and comparator benches fell from 34.9 to 10.5 CPU-minutes
+(sums of their runs' CPU time at commit dd64687 and after, each bench run
+alone by `signoff sim` outside the sign-off), and the start-up bench's 10
+ms ramp from 575 s to 115 s of CPU a run. The ripple bench's longest run is
+now 7 periods. The mismatch bench's one start-up period saves one period in
+eleven. The margin to the 25 minutes is small. Most of the time goes to the
+ripple and mismatch benches, and the table's CPU times are taken under the
+sign-off's own load, which makes a run take more CPU time than alone (1.4
+times with eight runs side by side, above).
 
 10 Open Items
 =============
