@@ -22,7 +22,6 @@ SWEEP = [("1u", 1e-6), ("562n", 10 ** -6.25), ("316n", 10 ** -6.5), ("178n", 10 
 # limit at tt and ss and within 26 ns at ff and 10 nA, in about a third of
 # the run time of a 2 ns limit.
 TRAN_LIMIT = "10n"
-OPTIONS    = ".options reltol=1e-4 method=gear"
 
 # The 10 ms ramp runs at a 1 us step limit. At tt its delays came within
 # 60 ns of a 100 ns limit, in a fifth of the CPU time; the rows only ask
@@ -57,6 +56,8 @@ CPU_TIME = "  shell sh $ROOT/benches/run_cpu.sh"
 PRIMARY  = "method=gear"
 FALLBACK = "method=trap"
 FALLBACK_REASON = "false state"
+
+OPTIONS  = f".options reltol=1e-4 {PRIMARY}"
 
 
 def edge(number):
@@ -176,7 +177,7 @@ def transient(stop, limit=TRAN_LIMIT, tag="", scale="1"):
     """A transient to stop, run again with the fallback method if R_REP left its band.
 
     stop is an ngspice time ("112u"). The lines leave the probe's range
-    printed, and the trapezoidal method set again for what follows.
+    printed, and the primary method set again for what follows.
     """
     suffix = f"_{tag}" if tag else ""
     high, low = f"rrep_high{suffix}_v", f"rrep_low{suffix}_v"

@@ -13,7 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import delays as raw_delays  # noqa: E402
-from encoder_decks import (CPU_TIME, EDGE_NS, FALLBACK, FIRST, OPTIONS, PERIOD, steps,  # noqa: E402
+from encoder_decks import (CPU_TIME, EDGE_NS, FALLBACK, FIRST, OPTIONS, PERIOD, PRIMARY, steps,  # noqa: E402
                            transient)
 from encoder_figures import FigureError, check_rrep, need, printed  # noqa: E402
 
@@ -326,7 +326,7 @@ def run_decks(folder, names, parallel=None):
             if OPTIONS not in text.splitlines():
                 raise BenchError(f"{name}: its step collapsed, and its deck holds no {OPTIONS!r} to change")
             (folder / f"{name}.log").rename(folder / f"{name}_stopped.log")
-            deck.write_text(text.replace(OPTIONS + "\n", f".options reltol=1e-4 {FALLBACK}\n", 1))
+            deck.write_text(text.replace(OPTIONS + "\n", OPTIONS.replace(PRIMARY, FALLBACK) + "\n", 1))
             # signoff takes ngspice's failure words in a command's output as a
             # failed run; this run is replaced, so the note does not quote them
             note(f"{name}: the time step collapsed, run again with {FALLBACK}; "

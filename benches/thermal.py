@@ -11,13 +11,10 @@ sys.path.insert(0, str(HERE))
 
 from encoder_decks import EDGE_NS, edge, sources, steps, transient  # noqa: E402
 from encoder_figures import FigureError, printed  # noqa: E402
-from ripple import (BenchError, Setting, cpu_line, note, period_delays, read_logs,  # noqa: E402
-                    report_logs, run_decks, title)
+from ripple import (PARALLEL, BenchError, Setting, cpu_line, note, period_delays,  # noqa: E402
+                    read_logs, report_logs, run_decks, title)
 
 TEMPERATURES = [("m40", -40), ("27", 27), ("85", 85)]
-
-# The kit and scaled runs of one temperature run side by side
-PARALLEL = 2
 
 # Start-up period at 1 uA, then 1 uA and 10 nA
 CURRENTS = [1e-6, 1e-6, 1e-8]

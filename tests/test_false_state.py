@@ -2,7 +2,7 @@
 #  test_false_state.py    Guarded transient against the plain one
 # ============================================================================
 
-import os
+import importlib.util
 import re
 import subprocess
 import sys
@@ -17,15 +17,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import encoder_decks as decks  # noqa: E402
 from encoder_figures import check_rrep, printed  # noqa: E402
 
-NETLIST = ROOT / "build" / "spice" / "log_encoder.spice"
+# the kit's models with mismatch, included as signoff includes them at tt
+SPEC = importlib.util.spec_from_file_location("study_decks", ROOT / "study" / "delay_sigma" / "decks.py")
+study_decks = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(study_decks)
 
-# the kit's continuous models with mismatch, as signoff includes them at tt
-MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-          "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-          "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-          "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
-          "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
-          "rescap/res_typical__cap_typical__lin.spice"]
+NETLIST = ROOT / "build" / "spice" / "log_encoder.spice"
 
 # mismatch sample 2 of the sign-off, whose two periods here run clean
 SEED = 2
@@ -38,14 +35,10 @@ BEFORE = ".options reltol=1e-4"
 
 def deck(guarded, options=decks.OPTIONS):
     """A start-up period at 1 uA and one at 100 nA, with the plain or the guarded transient."""
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     stop = f"{decks.edge(len(CURRENTS) + 1) - decks.EDGE_NS / 2e3:g}u"
     plain = [f"  tran 2n {stop} 0 {decks.TRAN_LIMIT} {decks.START}"]
-    lines = ["* guarded transient test, sample 2 of the mismatch bench",
-             ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {kit / name}" for name in MODELS]
-    lines += [f".option seed={SEED}", ".temp 27", ".param vdd=1.8", f".include {NETLIST}"]
+    lines = ["* guarded transient test, sample 2 of the mismatch bench"]
+    lines += study_decks.header(SEED) + [f".include {NETLIST}"]
     lines += [options if line == decks.OPTIONS else line for line in decks.sources(decks.steps(CURRENTS, 1))]
     lines += [".control"] + (decks.transient(stop) if guarded else plain) + decks.half()
     lines += decks.period("1u", 1) + decks.period("100n", 2)

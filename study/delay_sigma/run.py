@@ -15,6 +15,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import decks  # noqa: E402
+from encoder_figures import FigureError, check_rrep  # noqa: E402
 
 # as signoff's own .spiceinit sets them
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -41,8 +42,13 @@ FALLBACK = ".options method=gear"
 
 
 def void(found, text):
-    return ("Timestep too small" in text or not -0.5 <= found.get("rrep_low_v", -1) <= 1.0
-            or not found.get("rrep_high_v", 9) <= 1.8 + 0.5)
+    if "Timestep too small" in text:
+        return True
+    try:
+        check_rrep(found, {"": 1.8})
+    except FigureError:
+        return True
+    return False
 
 
 def run_one(folder, name, lines):
