@@ -544,7 +544,8 @@ signoff/pending.
 * With the resistors scaled by the card's coefficients, the 10 nA edge at
   ss and -40 C leaves the period, so the thermal bench has no span change
   at ss (todas:encoder:thermal_ss). The scaled span change at tt and ff is
-  far above the stretch row's 10 %, as the plan foresaw for xhigh_po alone.
+  far above the stretch row's 10 %, as the plan foresaw for xhigh_po alone
+  (todas:encoder:thermal_span).
 * The supply current stays above the plan's budget of 1.2 uA
   (todas:encoder:supply_budget), inside the specification's 4 uA.
 * The crossings of the encoder are not run yet (todas:crossings:log_encoder).
