@@ -10,7 +10,9 @@ whose voltage is Iin times R_REP. It is a block of six cells with output
 offset storage, cancelled during each reset. Its layout is not drawn yet, so
 it is netlisted from cells/comparator.py and judged on the schematic, while
 each of its cells is drawn and passes DRC, LVS, extraction and LEF in the
-sign-off.
+sign-off. With its cells extracted the block does not decide after the
+reset, because the wiring of comp_logic couples RST and SAP unequally onto
+G3 and G3B.
 
 The input pair is a PMOS pair that always decides with its gates near VSS.
 Coupling capacitors shift the input level. C1 joins node X1 to gate G1, and
@@ -235,6 +237,9 @@ signoff/pending.
 
 * The layout of the block is not drawn, so every row above is judged on the
   schematic and the deep n-well round the load and logic is not drawn.
+  With its cells extracted the block does not decide after the reset,
+  because the wiring of comp_logic couples RST and SAP unequally onto G3
+  and G3B.
 * The sum of the six cells' areas is about 9,400 um2, against 3,500 um2 that
   the plan allots to the comparator with its bias and logic.
 * The offset sigma of 0.68 mV from the sign-off's 40 samples has little

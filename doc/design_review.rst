@@ -495,6 +495,12 @@ that covers each now, or with the pending row that holds it.
      - medium
      - Plan text only.
      - needed only if the trim is taken
+   * - E1
+     - With its drawn cells extracted the encoder does not encode; the
+       documents named only the missing layout.
+     - high
+     - Documents only; the circuit is unchanged.
+     - pending encoder:spec:span and the rows named with it
 
 6 Limits
 ========

@@ -45,7 +45,10 @@ ideal element.
 
 The encoder is netlisted from cells/log_encoder.py and is judged on its
 schematic until it is laid out. Each of its cells is drawn and passes DRC,
-LVS, extraction and LEF in the sign-off.
+LVS, extraction and LEF in the sign-off. With those cells extracted the
+encoder does not encode. The edges that end the reset couple unequally onto
+the comparator's storage nodes G3 and G3B through the wiring of comp_logic,
+and the starved stages run slower on their extracted wiring.
 
 2 Pins
 ======
@@ -212,9 +215,8 @@ sign-off run of section 4 at tt, R_T C_T fitted to the CT waveform is
 delays. The extracted timing core alone gives R_T C_T of 1.299 us in the
 same run (timing_tau bench), or 5.981 us times ln(100). Its CT node holds
 0.13 pF of wiring and plate edges besides the 1.17 pF drawn, which the
-schematic of the encoder lacks, so the span of the extracted encoder should
-come near 1.32 x 4.605 + 0.15 = 6.2 us at tt, the comparator's 16 fF and
-the reset switch included.
+schematic of the encoder lacks. The encoder with its extracted cells fails
+its span (section 10).
 
 
 6 Changes Made on the Netlist
@@ -541,6 +543,9 @@ signoff/pending.
 * The block is not laid out, so every row is judged on the schematic, and
   the extracted item of each binding row is pending (encoder:spec:ROW).
   The area row and the Verilog-A model's error row have no figure yet.
+  With the drawn cells extracted in place of their schematics, the span,
+  linearity, ripple and delay sigma rows fail at tt, ss and ff, because the
+  comparator does not follow its input after the reset.
 * With the resistors scaled by the card's coefficients, the 10 nA edge at
   ss and -40 C leaves the period, so the thermal bench has no span change
   at ss (todas:encoder:thermal_ss). The scaled span change at tt and ff is

@@ -108,7 +108,9 @@ first rising edge of a 100 kHz clock on CLK at 1 us. The on-resistance is
 10 mV over the switch current 100 ns into the pulse. The pulse width is the
 time RSTB spends below half the supply. signoff runs the
 bench on the extracted netlist at tt, ss and ff. The specification sets no
-limit on these rows.
+limit on these rows. The bench's 200 nA diode carries about twice the
+current of the encoder's bias diode. With VBN from the encoder's reference,
+the extracted pulse is much longer than the table gives.
 
 .. include:: rows_reset/dc.rst
 
@@ -172,4 +174,6 @@ At ss and -40 C the time constant is 29.8 ns and at ff, 85 C and 1.62 V it is
 ============
 
 The pulse is longer than the 200 ns starting value by up to 99 ns, which the
-encoder's delay budget must take; the encoder is not built yet.
+encoder's delay budget must take. In the encoder the pulse depends on the
+bias that VBN takes from the encoder's reference, at about half the bench's
+current (section 4).

@@ -98,7 +98,7 @@ $PDK_ROOT. Python 3.11 runs the compiler.
 | todas/ | the compiler: kit rules, descriptions, placement, tiler, writers and own checks |
 | cells/ | one description a cell or block |
 | study/ | schematic studies behind design choices, run outside CI |
-| benches/ | ngspice decks that signoff runs on the extracted cells |
+| benches/ | ngspice decks that signoff runs on the extracted cells, and on the schematic of a block that is not laid out |
 | data/acm/ | fitted ACM parameters and mismatch coefficients, written by `make acm` |
 | views/ | committed SPICE, LEF and xschem views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
